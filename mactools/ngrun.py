@@ -73,8 +73,18 @@ def header(corner, vdd=None, temp=None, mismatch=False, seed=1):
     return lines
 
 
-def compose(deck, corner, vdd=None, temp=None, mismatch=False, seed=1, extra=()):
+def compose(deck, corner, vdd=None, temp=None, mismatch=False, seed=1, extra=(), swap=None,
+            params=None):
     text = Path(deck).read_text().splitlines()
+    for old, new in (swap or {}).items():
+        hits = [i for i, line in enumerate(text) if line.lower().startswith(".include") and old in line]
+        if not hits:
+            raise SystemExit(f"{deck}: no .include of {old} to replace")
+        for i in hits:
+            if Path(new).is_absolute():
+                text[i] = re.sub(r"\S*" + re.escape(old), new, text[i])
+            else:
+                text[i] = text[i].replace(old, new)
     if not text or text[0].startswith("."):
         raise SystemExit(f"{deck}: the first line must be a title")
     blocks = sorted((ROOT / "spice").glob("*.sp"))
@@ -85,7 +95,12 @@ def compose(deck, corner, vdd=None, temp=None, mismatch=False, seed=1, extra=())
     lines += header(corner, vdd, temp, mismatch, seed)
     lines += [f".include {path}" for path in blocks if path.name not in included]
     lines += list(extra)
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
     lines += body
+    # later .param lines win, so overrides go last
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -99,11 +114,11 @@ def figures(log):
 
 
 def run(deck, corner, rundir, vdd=None, temp=None, mismatch=False, seed=1,
-        extra=(), timeout=3600):
+        extra=(), swap=None, params=None, timeout=3600):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    (rundir / "run.sp").write_text(compose(deck, corner, vdd, temp, mismatch, seed, extra))
+    (rundir / "run.sp").write_text(compose(deck, corner, vdd, temp, mismatch, seed, extra, swap, params))
     env = dict(os.environ, ROOT=str(ROOT))
     try:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, env=env,
@@ -132,10 +147,17 @@ def main(argv=None):
     parser.add_argument("--mismatch", action="store_true")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--dir", help="run folder (default build/run/DECK/CORNER)")
+    parser.add_argument("--swap", action="append", default=[], metavar="OLD=NEW",
+                        help="include NEW in place of an included file OLD")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="override a .param of the deck")
     args = parser.parse_args(argv)
     name = Path(args.deck).stem
     rundir = args.dir or ROOT / "build" / "run" / name / args.corner
-    found = run(args.deck, args.corner, rundir, args.vdd, args.temp, args.mismatch, args.seed)
+    swap = dict(item.split("=", 1) for item in args.swap)
+    params = dict(item.split("=", 1) for item in args.param)
+    found = run(args.deck, args.corner, rundir, args.vdd, args.temp, args.mismatch, args.seed,
+                swap=swap, params=params)
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
 

@@ -6,7 +6,7 @@
 * and the row line put on group 4, scaled to its size: the cells' junctions
 * as 5 V and 1.8 V drains, and the row line's share of switch junctions.
 
-.subckt row_dac x0 x1 x2 x3 drv gnd g_short row vdd_drv vss
+.subckt row_dac x0 x1 x2 x3 drv clear g_short row vdd_drv vss
 
 * ------------------------------------------------------------ enable
 XMen_p drv_b drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 4 stacked PMOS gates
@@ -56,7 +56,7 @@ XC8g n8 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; unit
 XC8h n8 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; unit
 
 * ------------------------------------------------------------ grounded unit
-XMgnd n0 gnd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; resets 30 fF to vss in 5 ns
+XMclear n0 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; resets 30 fF to vss in 5 ns
 XC0 n0 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; unit
 
 * ------------------------------------------------------------ short switches

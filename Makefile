@@ -1,0 +1,62 @@
+# ============================================================================
+# Makefile   build, simulate and sign off the MAC column
+# ============================================================================
+
+PYTHON  ?= python3
+VEC     ?= vectors/seed7.txt
+CORNER  ?= tt
+VDD     ?=
+TEMP    ?=
+SLEEP   ?= 10u
+BUILD   := build
+
+RUN      = $(PYTHON) -m mactools.ngrun --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+SEQ_VVP  = $(BUILD)/rtl/mac_sequencer.vvp
+CONFIGS  = $(wildcard signoff/*.toml)
+LOCKED   = $(filter %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl mac wake test pytest signoff generated clean
+
+all: rtl
+
+# ------------------------------------------------------------ logic
+rtl: $(SEQ_VVP)
+
+$(SEQ_VVP): rtl/mac_sequencer.sv rtl/mac_sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------ generated sources
+generated:
+	$(PYTHON) -m mactools.vectors --seed 7 --out vectors/seed7.txt
+	$(PYTHON) -m mactools.stimulus vectors/seed7.txt --out benches/mac_stimulus.inc
+	$(PYTHON) -m mactools.stimulus tests/cases/hold_eights.txt --out benches/hold_stimulus.inc
+	$(PYTHON) -m mactools.stimulus tests/cases/wake_mid.txt --hold --out benches/wake_stimulus.inc
+	$(PYTHON) -m mactools.array_netlist --out spice/mac_array.sp
+
+# ------------------------------------------------------------ column runs
+mac: rtl
+	mkdir -p $(BUILD)/mac
+	$(PYTHON) -m mactools.stimulus $(VEC) --out $(BUILD)/mac/stimulus.inc
+	$(RUN) benches/mac.sp --dir $(BUILD)/mac/$(CORNER) \
+	    --swap benches/mac_stimulus.inc=$(BUILD)/mac/stimulus.inc
+	$(PYTHON) -m mactools.mac_report $(VEC) --log $(BUILD)/mac/$(CORNER)/run.log --table
+
+wake: rtl
+	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)
+
+# ------------------------------------------------------------ tests and sign-off
+test: pytest signoff
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@test -n "$(filter-out $(LOCKED),$(CONFIGS))" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

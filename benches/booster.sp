@@ -1,0 +1,141 @@
+booster bench: four line loads, cold start, steady firing, hold, bottom-plate driver
+* ============================================================================
+* booster.sp   boosters for every line load, with their real drivers and loads
+* ============================================================================
+* vdd_drv is an ideal 1 ns ramp from 0 V at t = 0, standing for the power gate.
+* Each booster draws it through its own source, so its energy is integrated
+* alone. The plain line capacitors stand for the switch gates and their wire:
+* 150 fF (80 switches), 120 fF (64 switches), 30 fF (reset). The 20 fF booster
+* drives a real bottom-plate driver on an 8-unit line, vref behind 100 ohm with
+* 2 pF of decoupling. A phase driver at drive=1 runs a 100 fF plain line.
+
+.csparam supply={vdd}
+.csparam vref_nominal={vref}
+
+* ---------------------------------------------------------------- supplies ---
+Vvdd     vdd       0  {vdd}
+Vphase   drv_pd    0  pwl 0 0 1n {vdd}
+Vb150    drv_150   0  pwl 0 0 1n {vdd}
+Vb120    drv_120   0  pwl 0 0 1n {vdd}
+Vb30     drv_30    0  pwl 0 0 1n {vdd}
+Vb20     drv_20    0  pwl 0 0 1n {vdd}
+Viso     iso_b     0  {vdd}
+Vref     vref_src  0  {vref}
+Rref     vref_src  vref  100
+Cref     vref      0  2p
+
+* ------------------------------------------------------------------ stimulus ---
+* Firings at 20 ns (cold), 180 ns (steady) and 340 ns (held 70 ns), 100 ps
+* edges behind the 2 kohm sequencer bridge, one bridge for each driver.
+Vseq     seq       0  pwl 0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0
++                         180n 0 180.1n {vdd} 190n {vdd} 190.1n 0
++                         340n 0 340.1n {vdd} 410n {vdd} 410.1n 0
+Rseq150  seq  in_150  2k
+Rseq120  seq  in_120  2k
+Rseq30   seq  in_30   2k
+Rseq20   seq  in_20   2k
+Rseq100  seq  in_100  2k
+
+* ------------------------------------------------------------------- circuit ---
+Xp150    in_150  iso_b  fire_150  vdd  drv_pd  0  phase_driver drive=0.25
+Xb150    fire_150  g150  drv_150  0  booster units=28
+Cline150 g150  0  150f
+
+Xp120    in_120  iso_b  fire_120  vdd  drv_pd  0  phase_driver drive=0.25
+Xb120    fire_120  g120  drv_120  0  booster units=23
+Cline120 g120  0  120f
+
+Xp30     in_30   iso_b  fire_30   vdd  drv_pd  0  phase_driver drive=0.25
+Xb30     fire_30   g30   drv_30   0  booster units=8
+Cline30  g30   0  30f
+
+Xp20     in_20   iso_b  raise     vdd  drv_pd  0  phase_driver drive=0.25
+Xb20     raise   g_up  drv_20   0  booster units=6
+Xbp      raise   g_up  bp  vref  drv_pd  0  bp_driver
+Cwire_g_up g_up  0  10f  ; wire estimate
+Xunits   bp  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=8
+Cwire_bp bp    0  32f  ; wire estimate, 15 % bottom-plate parasitic
+
+Xp100    in_100  iso_b  line100   vdd  drv_pd  0  phase_driver drive=1
+Cline100 line100  0  100f
+
+.control
+tran 5p 430n
+
+* levels of the 150 fF line
+meas tran first_v find v(g150) at=28n > /dev/null
+meas tran level   find v(g150) at=188n > /dev/null
+meas tran held    find v(g150) at=348n > /dev/null
+meas tran late    find v(g150) at=408n > /dev/null
+
+* edges of the steady firing
+let lo = 0.1*level
+let hi = 0.9*level
+meas tran t_lo_r when v(g150)=lo rise=1 from=175n > /dev/null
+meas tran t_hi_r when v(g150)=hi rise=1 from=175n > /dev/null
+meas tran t_hi_f when v(g150)=hi fall=1 from=185n > /dev/null
+meas tran t_lo_f when v(g150)=lo fall=1 from=185n > /dev/null
+
+* one frame of supply charge around the steady firing
+meas tran charge integ i(Vb150) from=175n to=335n > /dev/null
+
+let level_v = level
+let first_level_v = first_v
+let rise_ns = (t_hi_r - t_lo_r)*1e9
+let fall_ns = (t_lo_f - t_hi_f)*1e9
+let droop_mv = (held - late)*1e3
+let energy_pj = -charge*supply*1e12
+print level_v first_level_v rise_ns fall_ns droop_mv energy_pj
+
+* the other loads: level, fall and energy
+meas tran level120 find v(g120) at=188n > /dev/null
+meas tran level30  find v(g30)  at=188n > /dev/null
+meas tran level20  find v(g_up) at=188n > /dev/null
+let hi120 = 0.9*level120
+let lo120 = 0.1*level120
+let hi30 = 0.9*level30
+let lo30 = 0.1*level30
+let hi20 = 0.9*level20
+let lo20 = 0.1*level20
+meas tran f_hi120 when v(g120)=hi120 fall=1 from=185n > /dev/null
+meas tran f_lo120 when v(g120)=lo120 fall=1 from=185n > /dev/null
+meas tran f_hi30  when v(g30)=hi30   fall=1 from=185n > /dev/null
+meas tran f_lo30  when v(g30)=lo30   fall=1 from=185n > /dev/null
+meas tran f_hi20  when v(g_up)=hi20  fall=1 from=185n > /dev/null
+meas tran f_lo20  when v(g_up)=lo20  fall=1 from=185n > /dev/null
+meas tran q120 integ i(Vb120) from=175n to=335n > /dev/null
+meas tran q30  integ i(Vb30)  from=175n to=335n > /dev/null
+meas tran q20  integ i(Vb20)  from=175n to=335n > /dev/null
+let level_120_v = level120
+let level_30_v = level30
+let level_20_v = level20
+let fall_120_ns = (f_lo120 - f_hi120)*1e9
+let fall_30_ns = (f_lo30 - f_hi30)*1e9
+let fall_20_ns = (f_lo20 - f_hi20)*1e9
+let energy_120_pj = -q120*supply*1e12
+let energy_30_pj = -q30*supply*1e12
+let energy_20_pj = -q20*supply*1e12
+print level_120_v fall_120_ns energy_120_pj
+print level_30_v fall_30_ns energy_30_pj
+print level_20_v fall_20_ns energy_20_pj
+
+* bottom-plate line: time from raise to within 0.5 mV of the nominal vref
+let half = supply/2
+meas tran t_raise when v(raise)=half rise=1 from=175n > /dev/null
+let bp_error = abs(v(bp) - vref_nominal)
+meas tran t_settled when bp_error=0.5m fall=LAST from=175n to=188n > /dev/null
+let bp_settle_ns = (t_settled - t_raise)*1e9
+print bp_settle_ns
+
+* phase driver at drive=1: input half swing to 90 % of the 100 fF line
+let hi_100 = 0.9*supply
+let lo_100 = 0.1*supply
+meas tran t_in_r  when v(seq)=half rise=1 from=175n > /dev/null
+meas tran t_out_r when v(line100)=hi_100 rise=1 from=175n > /dev/null
+meas tran t_in_f  when v(seq)=half fall=1 from=185n > /dev/null
+meas tran t_out_f when v(line100)=lo_100 fall=1 from=185n > /dev/null
+let phase_rise_ps = (t_out_r - t_in_r)*1e12
+let phase_fall_ps = (t_out_f - t_in_f)*1e12
+print phase_rise_ps phase_fall_ps
+.endc
+.end

@@ -1,0 +1,350 @@
+===========================
+MAC cell and bit line
+===========================
+
+1. Design
+=========
+
+The cell ``mac_cell`` holds one weight bit in a 6T latch on vdd and one MIM
+unit (cap_mim_m3_1, 3.5 um by 3.5 um, 26.6 fF). Its top plate is the
+floating signal node. Three 5 V NMOS switches connect it to the row line, the
+column line and the regroup line, each with its own boosted gate line. In
+cycle 3 a weight-0 cell discharges its top plate to vss through a 1.8 V NMOS
+gated by qb and the 5 V mul device gated by g_mul. A weight-1 cell keeps the
+charge it took from the row line.
+
+The block ``bitline`` serves one bit column of 16 cells on vdd. It precharges
+bl and blb to vdd whenever we and re are both low, drives bl to wdata and blb
+to its complement while we is high, and senses blb with an inverter, so rdata
+follows q of the cell whose word line is high during a read.
+
+All figures below are schematic, from ngspice with the kit models, and name
+the bench and corner that made them.
+
+2. Ports
+========
+
+The cell's ports are listed below in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Port
+     - Function
+   * - row
+     - row line, input charge through the row switch
+   * - col
+     - column line, charge sharing through the column switch
+   * - grp
+     - regroup line (X, Y or vref) through the regroup switch
+   * - bp
+     - bottom plate of the unit, a driven line
+   * - wl
+     - word line, vdd level
+   * - bl, blb
+     - bit lines
+   * - g_row, g_col, g_grp, g_mul
+     - boosted gate lines, 0 V to about 1.85 vdd
+   * - vdd, vss
+     - always-on supply and ground
+
+The bit line's ports are listed below in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Port
+     - Function
+   * - bl, blb
+     - bit lines of the column
+   * - wdata
+     - data to write
+   * - we
+     - write enable, high for a write
+   * - re
+     - read enable, high for a read
+   * - rdata
+     - read data, equal to q of the selected cell
+   * - vdd, vss
+     - always-on supply and ground
+
+3. Devices
+==========
+
+The cell contains the devices below. Every switch touching a boosted line is
+an nfet_g5v0d10v5, and every 1.8 V device sees at most vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 48
+
+   * - Instance
+     - Device
+     - W / L (um)
+     - Reason
+   * - XMpu_q, XMpu_qb
+     - pfet_01v8
+     - 0.42 / 0.15
+     - pull-up weaker than the access device, so writes succeed at fs
+   * - XMpd_q, XMpd_qb
+     - nfet_01v8
+     - 0.84 / 0.15
+     - cell ratio 2 against the access device, so reads do not flip
+   * - XMax_q, XMax_qb
+     - nfet_01v8
+     - 0.42 / 0.15
+     - minimum, about 100 uA of read current at ss_cold
+   * - XC
+     - cap_mim_m3_1
+     - 3.5 / 3.5
+     - unit capacitor
+   * - XMrow, XMcol, XMgrp
+     - nfet_g5v0d10v5
+     - 0.6 / 0.5
+     - project switch size
+   * - XMdis
+     - nfet_01v8
+     - 0.42 / 0.15
+     - minimum, because its channel loads the top plate of a weight-0 cell
+   * - XMmul
+     - nfet_g5v0d10v5
+     - 0.83 / 0.5
+     - opening charge equal to that of the row switch (section 4)
+   * - XMclamp
+     - nfet_01v8
+     - 0.42 / 0.15
+     - holds the mid node of a weight-1 cell at vss (section 6)
+   * - Cwire_top
+     - capacitor
+     - 1.5 fF
+     - wire estimate of the top plate
+
+The bit line contains the devices below. Every device is a 1.8 V device at
+L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Group
+     - W (um)
+     - Reason
+   * - we and wdata inverters
+     - 0.42 N, 0.84 P
+     - local complements
+   * - NOR of we and re, with inverter
+     - 0.42 N, 1.0 P stack, then 0.84 N and P
+     - precharge is on only while both are low
+   * - precharge XMpc_bl, XMpc_blb
+     - 1.0 P
+     - a bit line written to 0 V is back within 0.1 V of vdd when the next
+       word line rises, at ss_cold
+   * - equalizer XMpc_eq
+     - 0.42 P
+     - leaves bl and blb equal before a read
+   * - write drivers, tri-state inverters
+     - 1.0 N and P, stacks of 2
+     - overpower a cell pull-up at fs within a fraction of the word-line pulse
+   * - sense inverter
+     - 0.42 N, 0.84 P
+     - trips near vdd/2 (0.70 V at sf to 0.91 V at fs, 1.62 V)
+
+The bit lines' wire (20 fF each) is not in the block. It belongs to the
+array, and benches/memory_column.sp carries it as Cwire_bl and Cwire_blb.
+
+4. Opening charge
+=================
+
+When g_row falls at the end of cycle 2, the row switch leaves an opening
+charge on every top plate while the row side (row line and 12 row-DAC units,
+about 380 fF) still floats at the cell's level. A weight-1 cell keeps it. A
+weight-0 cell loses it when it discharges in cycle 3 and takes the opening
+charge of the mul device instead. The two must be equal, so that every top
+plate carries the same charge as the reference column.
+
+A mul device of the row switch's size leaves only 0.71 fC against 0.83 to
+0.94 fC from the row switch at tt, because it opens against vss, while the
+row switch opens between two floating nodes. The mul device is therefore
+0.83 um wide. The charge of a weight-0 cell is counted on its top plate and
+mid node together, since both share with the column afterwards.
+
+benches/injection.sp measures both charges with the gate lines falling in
+1 ns (10-90 %) from 1.85 vdd through 300 ohm. Each cell's capacitance is
+found in place from a 2 fC calibration pulse. The opening steps at tt are
+given below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - row_open_mv, row at 0 V
+     - -27.2 mV
+     - injection, tt, vrow = 0
+   * - row_open_mv, row at vref
+     - -30.9 mV
+     - injection, tt
+   * - row_open_mv, row at 15/16 vdd
+     - -29.1 mV
+     - injection, tt, vrow = 15/16 vdd
+   * - mul_open_mv
+     - -27.1 mV (-0.883 fC)
+     - injection, tt
+   * - mismatch_fc at vref
+     - -0.046 fC
+     - injection, tt
+   * - mismatch_worst_fc
+     - 0.056 fC
+     - injection, tt
+
+mismatch_worst_fc is the largest difference over the row levels 0, 5/16,
+10/16 and 15/16 vdd and vrow, and must stay within 0.1 fC at tt. The corners
+are given below (schematic, benches/injection.sp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - row_open_mv
+     - mul_open_fc
+     - mismatch_fc
+     - mismatch_worst_fc
+   * - tt
+     - -30.9
+     - -0.883
+     - -0.046
+     - 0.056
+   * - ss_cold
+     - -27.3
+     - -0.820
+     - -0.005
+     - 0.101
+   * - ff_hot
+     - -34.4
+     - -0.927
+     - -0.099
+     - 0.115
+   * - sf
+     - -27.5
+     - -0.767
+     - -0.051
+     - 0.063
+   * - fs
+     - -27.7
+     - -0.843
+     - 0.003
+     - 0.122
+
+The match depends on the two gate lines falling alike. With both falls at
+0.64 ns the worst difference at tt grows to 0.13 fC, and with both at 1.6 ns
+to 0.11 fC.
+
+A weight-0 cell discharges from 15/16 vdd to within 0.01 mV in the 5 ns of
+g_mul (discharge_mv, injection, ss_cold, sf and fs).
+
+5. Top plate parasitic
+======================
+
+The parasitic Cpc of a weight-1 top plate holds the junctions and overlaps of
+the three switches and the discharge device, plus Cwire_top. A weight-0 cell
+adds the mid node and the channel of XMdis, which is on. Values are taken
+around vref and are given below (schematic, benches/injection.sp, figures
+cpc_ff and ctop_w0_ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Cpc, weight 1
+     - extra, weight 0
+     - top plate, weight 1
+   * - tt
+     - 3.37 fF
+     - 1.63 fF
+     - 30.02 fF
+   * - ss_cold
+     - 3.52 fF
+     - 0.92 fF
+     - 30.17 fF
+   * - ff_hot
+     - 3.20 fF
+     - 1.60 fF
+     - 29.85 fF
+   * - sf
+     - 3.08 fF
+     - 1.40 fF
+     - 29.73 fF
+   * - fs
+     - 3.63 fF
+     - 0.78 fF
+     - 30.28 fF
+
+At 0 V the weight-0 extra is larger, 2.2 fF at tt (c_mul_ff against c_row_ff
+with vrow = 0). Because this load depends on the weights, it cannot be
+balanced by a fixed load on the column line.
+
+The MIM unit stays at 26.6 fF in every corner, because the kit's continuous
+MIM model reads its area capacitance from the nominal parameter file, which
+the runner includes at every corner.
+
+6. Special cases
+================
+
+When g_mul opens, its charge falls on the mid node. In a weight-1 cell that
+node is isolated from the top plate and small, and without XMclamp it would
+fall to about -0.3 V. XMdis would then conduct with its gate at 0 V and drain
+the top plate by up to 1.6 mV (0.05 fC) over the rest of the frame at tt. XMclamp, gated by q,
+holds mid at vss in a weight-1 cell and is off in a weight-0 cell.
+
+In this kit the NMOS devices are slow at fs and fast at sf (nfet_01v8
+threshold +27 mV at fs, nfet_g5v0d10v5 +45 mV), so fs is the write corner of
+the weight bit and the slowest corner of the switches. The row switch's
+on-resistance at 15/16 vdd with its gate at 1.85 vdd is 12 kohm at tt,
+20 kohm at ss_cold, 9.5 kohm at sf and 27 kohm at fs (DC, schematic), which
+is above the 20 kohm target at fs.
+
+7. Weight memory
+================
+
+benches/memory_column.sp writes a checkerboard into 16 cells that hold its
+inverse, reads all 16 back, writes the inverse and reads again, 5 ns per
+operation with a 4 ns word-line pulse. bit_errors counts wrong reads plus
+cells that a read pass flipped, sampled before and after each read pass.
+Write time runs from the word line at vdd/2 to q at vdd/2, and read time
+from the word line at vdd/2 to rdata at vdd/2. Both are resolved to 0.02 ns.
+The results are given below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - bit_errors
+     - write_ns
+     - read_ns
+   * - tt
+     - 0
+     - 0.11
+     - 0.39
+   * - sf
+     - 0
+     - 0.09
+     - 0.43
+   * - fs
+     - 0
+     - 0.19
+     - 0.51
+   * - ss_cold
+     - 0
+     - 0.19
+     - 0.61
+   * - ff_hot
+     - 0
+     - 0.09
+     - 0.29

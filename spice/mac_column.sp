@@ -1,0 +1,103 @@
+* ============================================================================
+* mac_column.sp   charge-domain MAC column, top level
+* ============================================================================
+
+.subckt mac_column vdd vss vdd_mem vref
++ x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
++ x16 x17 x18 x19 x20 x21 x22 x23 x24 x25 x26 x27 x28 x29 x30 x31
++ x32 x33 x34 x35 x36 x37 x38 x39 x40 x41 x42 x43 x44 x45 x46 x47
++ x48 x49 x50 x51 x52 x53 x54 x55 x56 x57 x58 x59 x60 x61 x62 x63
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wdata0 wdata1 wdata2 wdata3 we re rdata0 rdata1 rdata2 rdata3
++ rst_ph row_ph drv_ph short_ph mul_ph col_ph grp_ph cmp_clk
++ raise_x0 raise_x1 raise_x2 raise_x3 raise_y0 raise_y1 raise_y2 raise_y3
++ sleep iso_b cmp
+
+* ------------------------------------------------------------ array
+Xarray row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 xs ys
++ bpx0 bpx1 bpx2 bpx3 bpy0 bpy1 bpy2 bpy3
++ g_row g_col g_grp g_mul g_rst vref vdd vss mac_array
+
+* ------------------------------------------------------------ row DACs
+Xrow0  x0  x1  x2  x3  drv clear g_short row0  vdd_drv vss row_dac
+Xrow1  x4  x5  x6  x7  drv clear g_short row1  vdd_drv vss row_dac
+Xrow2  x8  x9  x10 x11 drv clear g_short row2  vdd_drv vss row_dac
+Xrow3  x12 x13 x14 x15 drv clear g_short row3  vdd_drv vss row_dac
+Xrow4  x16 x17 x18 x19 drv clear g_short row4  vdd_drv vss row_dac
+Xrow5  x20 x21 x22 x23 drv clear g_short row5  vdd_drv vss row_dac
+Xrow6  x24 x25 x26 x27 drv clear g_short row6  vdd_drv vss row_dac
+Xrow7  x28 x29 x30 x31 drv clear g_short row7  vdd_drv vss row_dac
+Xrow8  x32 x33 x34 x35 drv clear g_short row8  vdd_drv vss row_dac
+Xrow9  x36 x37 x38 x39 drv clear g_short row9  vdd_drv vss row_dac
+Xrow10 x40 x41 x42 x43 drv clear g_short row10 vdd_drv vss row_dac
+Xrow11 x44 x45 x46 x47 drv clear g_short row11 vdd_drv vss row_dac
+Xrow12 x48 x49 x50 x51 drv clear g_short row12 vdd_drv vss row_dac
+Xrow13 x52 x53 x54 x55 drv clear g_short row13 vdd_drv vss row_dac
+Xrow14 x56 x57 x58 x59 drv clear g_short row14 vdd_drv vss row_dac
+Xrow15 x60 x61 x62 x63 drv clear g_short row15 vdd_drv vss row_dac
+
+* ------------------------------------------------------------ phase drivers
+Xph_rst   rst_ph   iso_b rst_in   vdd vdd_drv vss phase_driver
+Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver
+Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver
+Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver
+Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver
+Xph_mul   mul_ph   iso_b mul_in   vdd vdd_drv vss phase_driver
+Xph_col   col_ph   iso_b col_in   vdd vdd_drv vss phase_driver
+Xph_grp   grp_ph   iso_b grp_in   vdd vdd_drv vss phase_driver
+Xph_cmp   cmp_clk  iso_b cmp_clk_l vdd vdd_drv vss phase_driver
+Xph_rx0   raise_x0 iso_b up_x0    vdd vdd_drv vss phase_driver
+Xph_rx1   raise_x1 iso_b up_x1    vdd vdd_drv vss phase_driver
+Xph_rx2   raise_x2 iso_b up_x2    vdd vdd_drv vss phase_driver
+Xph_rx3   raise_x3 iso_b up_x3    vdd vdd_drv vss phase_driver
+Xph_ry0   raise_y0 iso_b up_y0    vdd vdd_drv vss phase_driver
+Xph_ry1   raise_y1 iso_b up_y1    vdd vdd_drv vss phase_driver
+Xph_ry2   raise_y2 iso_b up_y2    vdd vdd_drv vss phase_driver
+Xph_ry3   raise_y3 iso_b up_y3    vdd vdd_drv vss phase_driver
+Cwire_drv drv vss 60f ; wire estimate, 16 row DACs
+Cwire_clear clear vss 60f ; wire estimate, 16 row DACs
+Cwire_cmp_clk_l cmp_clk_l vss 5f ; wire estimate
+
+* ------------------------------------------------------------ boosted gate lines
+Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=6
+Xbst_row   row_in   g_row   vdd_drv vss booster units=28
+Xbst_short short_in g_short vdd_drv vss booster units=22
+Xbst_mul   mul_in   g_mul   vdd_drv vss booster units=22
+Xbst_col   col_in   g_col   vdd_drv vss booster units=28
+Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=28
+Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
+
+* ------------------------------------------------------------ SAR bottom plates
+Xbst_x0 up_x0 gup_x0 vdd_drv vss booster units=4
+Xbst_x1 up_x1 gup_x1 vdd_drv vss booster units=4
+Xbst_x2 up_x2 gup_x2 vdd_drv vss booster units=4
+Xbst_x3 up_x3 gup_x3 vdd_drv vss booster units=4
+Xbst_y0 up_y0 gup_y0 vdd_drv vss booster units=4
+Xbst_y1 up_y1 gup_y1 vdd_drv vss booster units=4
+Xbst_y2 up_y2 gup_y2 vdd_drv vss booster units=4
+Xbst_y3 up_y3 gup_y3 vdd_drv vss booster units=4
+Xbp_x0 up_x0 gup_x0 bpx0 vref vdd_drv vss bp_driver
+Xbp_x1 up_x1 gup_x1 bpx1 vref vdd_drv vss bp_driver
+Xbp_x2 up_x2 gup_x2 bpx2 vref vdd_drv vss bp_driver
+Xbp_x3 up_x3 gup_x3 bpx3 vref vdd_drv vss bp_driver
+Xbp_y0 up_y0 gup_y0 bpy0 vref vdd_drv vss bp_driver
+Xbp_y1 up_y1 gup_y1 bpy1 vref vdd_drv vss bp_driver
+Xbp_y2 up_y2 gup_y2 bpy2 vref vdd_drv vss bp_driver
+Xbp_y3 up_y3 gup_y3 bpy3 vref vdd_drv vss bp_driver
+
+* ------------------------------------------------------------ comparator
+Xcmp xs ys cmp_clk_l cmp vdd_drv vss comparator
+
+* ------------------------------------------------------------ weight read and write
+Xbl0 bl0 blb0 wdata0 we re rdata0 vdd_mem vss bitline
+Xbl1 bl1 blb1 wdata1 we re rdata1 vdd_mem vss bitline
+Xbl2 bl2 blb2 wdata2 we re rdata2 vdd_mem vss bitline
+Xbl3 bl3 blb3 wdata3 we re rdata3 vdd_mem vss bitline
+
+* ------------------------------------------------------------ supplies
+Xgate sleep vdd vdd_drv vss power_gate
+XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds vref through each bottom-plate step
+
+.ends mac_column
