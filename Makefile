@@ -15,9 +15,16 @@ SEQ_VVP  = $(BUILD)/rtl/mac_sequencer.vvp
 CONFIGS  = $(wildcard signoff/*.toml)
 LOCKED   = $(filter %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl mac wake test pytest signoff generated clean
+.PHONY: all setup rtl mac wake test pytest signoff generated clean
 
 all: rtl
+
+# ------------------------------------------------------------ Python packages
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p $(BUILD) && touch $@
 
 # ------------------------------------------------------------ logic
 rtl: $(SEQ_VVP)
@@ -32,26 +39,27 @@ generated:
 	$(PYTHON) -m mactools.stimulus vectors/seed7.txt --out benches/mac_stimulus.inc
 	$(PYTHON) -m mactools.stimulus tests/cases/hold_eights.txt --out benches/hold_stimulus.inc
 	$(PYTHON) -m mactools.stimulus tests/cases/wake_mid.txt --hold --out benches/wake_stimulus.inc
+	$(PYTHON) -m mactools.stimulus tests/cases/zero_then_full.txt --no-readout --out benches/column_stimulus.inc
 	$(PYTHON) -m mactools.array_netlist --out spice/mac_array.sp
 
 # ------------------------------------------------------------ column runs
-mac: rtl
+mac: setup rtl
 	mkdir -p $(BUILD)/mac
 	$(PYTHON) -m mactools.stimulus $(VEC) --out $(BUILD)/mac/stimulus.inc
 	$(RUN) benches/mac.sp --dir $(BUILD)/mac/$(CORNER) \
 	    --swap benches/mac_stimulus.inc=$(BUILD)/mac/stimulus.inc
 	$(PYTHON) -m mactools.mac_report $(VEC) --log $(BUILD)/mac/$(CORNER)/run.log --table
 
-wake: rtl
+wake: setup rtl
 	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)
 
 # ------------------------------------------------------------ tests and sign-off
 test: pytest signoff
 
-pytest: rtl
+pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: setup rtl
 	@test -n "$(filter-out $(LOCKED),$(CONFIGS))" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \

@@ -1,13 +1,16 @@
-booster bench: four line loads, cold start, steady firing, hold, bottom-plate driver
+booster bench: four line loads, cold start, steady firing, hold, drivers
 * ============================================================================
 * booster.sp   boosters for every line load, with their real drivers and loads
 * ============================================================================
 * vdd_drv is an ideal 1 ns ramp from 0 V at t = 0, standing for the power gate.
 * Each booster draws it through its own source, so its energy is integrated
 * alone. The plain line capacitors stand for the switch gates and their wire:
-* 150 fF (80 switches), 120 fF (64 switches), 30 fF (reset). The 20 fF booster
-* drives a real bottom-plate driver on an 8-unit line, vref behind 100 ohm with
-* 2 pF of decoupling. A phase driver at drive=1 runs a 100 fF plain line.
+* 150 fF (80 switches), 120 fF (64 switches), 30 fF (reset) and 20 fF (a
+* small line). The bottom-plate driver runs an 8-unit line from its phase
+* driver, with vref behind 100 ohm and 2 pF of decoupling. Three more phase
+* drivers have their own supplies: the one feeding the 150 fF booster, one on
+* a 500 fF line (the row-DAC enable) and one on a 20 fF line (comparator
+* clock). A phase driver at drive=1 runs a 100 fF line for the delay.
 
 .csparam supply={vdd}
 .csparam vref_nominal={vref}
@@ -19,6 +22,12 @@ Vb150    drv_150   0  pwl 0 0 1n {vdd}
 Vb120    drv_120   0  pwl 0 0 1n {vdd}
 Vb30     drv_30    0  pwl 0 0 1n {vdd}
 Vb20     drv_20    0  pwl 0 0 1n {vdd}
+Vpb_a    vdd_pb    0  {vdd}
+Vpb_d    drv_pb    0  pwl 0 0 1n {vdd}
+Vp500_a  vdd_p500  0  {vdd}
+Vp500_d  drv_p500  0  pwl 0 0 1n {vdd}
+Vp20_a   vdd_p20   0  {vdd}
+Vp20_d   drv_p20   0  pwl 0 0 1n {vdd}
 Viso     iso_b     0  {vdd}
 Vref     vref_src  0  {vref}
 Rref     vref_src  vref  100
@@ -34,30 +43,44 @@ Rseq150  seq  in_150  2k
 Rseq120  seq  in_120  2k
 Rseq30   seq  in_30   2k
 Rseq20   seq  in_20   2k
+Rseqbp   seq  in_bp   2k
 Rseq100  seq  in_100  2k
+Rseq500  seq  in_500  2k
+Rseq20l  seq  in_20l  2k
 
-* ------------------------------------------------------------------- circuit ---
-Xp150    in_150  iso_b  fire_150  vdd  drv_pd  0  phase_driver drive=0.25
-Xb150    fire_150  g150  drv_150  0  booster units=28
+* ------------------------------------------------------------------ boosters ---
+Xp150    in_150  iso_b  fire_150  vdd_pb  drv_pb  0  phase_driver drive=0.25
+Xb150    fire_150  g150  drv_150  0  booster units=19
 Cline150 g150  0  150f
 
 Xp120    in_120  iso_b  fire_120  vdd  drv_pd  0  phase_driver drive=0.25
-Xb120    fire_120  g120  drv_120  0  booster units=23
+Xb120    fire_120  g120  drv_120  0  booster units=15
 Cline120 g120  0  120f
 
 Xp30     in_30   iso_b  fire_30   vdd  drv_pd  0  phase_driver drive=0.25
-Xb30     fire_30   g30   drv_30   0  booster units=8
+Xb30     fire_30   g30   drv_30   0  booster units=4
 Cline30  g30   0  30f
 
-Xp20     in_20   iso_b  raise     vdd  drv_pd  0  phase_driver drive=0.25
-Xb20     raise   g_up  drv_20   0  booster units=6
-Xbp      raise   g_up  bp  vref  drv_pd  0  bp_driver
-Cwire_g_up g_up  0  10f  ; wire estimate
+Xp20     in_20   iso_b  fire_20   vdd  drv_pd  0  phase_driver drive=0.25
+Xb20     fire_20   g20   drv_20   0  booster units=3
+Cline20  g20   0  20f
+
+* --------------------------------------------------------- bottom-plate line ---
+* g_up is tied to raise, as in the column.
+Xpbp     in_bp   iso_b  raise     vdd  drv_pd  0  phase_driver drive=0.25
+Xbp      raise   raise  bp  vref  drv_pd  0  bp_driver
 Xunits   bp  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=8
 Cwire_bp bp    0  32f  ; wire estimate, 15 % bottom-plate parasitic
 
+* ------------------------------------------------------------- phase drivers ---
 Xp100    in_100  iso_b  line100   vdd  drv_pd  0  phase_driver drive=1
 Cline100 line100  0  100f
+
+Xp500    in_500  iso_b  line500   vdd_p500  drv_p500  0  phase_driver drive=1
+Cline500 line500  0  500f
+
+Xp20l    in_20l  iso_b  line20    vdd_p20   drv_p20   0  phase_driver drive=0.25
+Cline20l line20   0  20f
 
 .control
 tran 5p 430n
@@ -90,7 +113,7 @@ print level_v first_level_v rise_ns fall_ns droop_mv energy_pj
 * the other loads: level, fall and energy
 meas tran level120 find v(g120) at=188n > /dev/null
 meas tran level30  find v(g30)  at=188n > /dev/null
-meas tran level20  find v(g_up) at=188n > /dev/null
+meas tran level20  find v(g20)  at=188n > /dev/null
 let hi120 = 0.9*level120
 let lo120 = 0.1*level120
 let hi30 = 0.9*level30
@@ -101,8 +124,8 @@ meas tran f_hi120 when v(g120)=hi120 fall=1 from=185n > /dev/null
 meas tran f_lo120 when v(g120)=lo120 fall=1 from=185n > /dev/null
 meas tran f_hi30  when v(g30)=hi30   fall=1 from=185n > /dev/null
 meas tran f_lo30  when v(g30)=lo30   fall=1 from=185n > /dev/null
-meas tran f_hi20  when v(g_up)=hi20  fall=1 from=185n > /dev/null
-meas tran f_lo20  when v(g_up)=lo20  fall=1 from=185n > /dev/null
+meas tran f_hi20  when v(g20)=hi20   fall=1 from=185n > /dev/null
+meas tran f_lo20  when v(g20)=lo20   fall=1 from=185n > /dev/null
 meas tran q120 integ i(Vb120) from=175n to=335n > /dev/null
 meas tran q30  integ i(Vb30)  from=175n to=335n > /dev/null
 meas tran q20  integ i(Vb20)  from=175n to=335n > /dev/null
@@ -115,17 +138,26 @@ let fall_20_ns = (f_lo20 - f_hi20)*1e9
 let energy_120_pj = -q120*supply*1e12
 let energy_30_pj = -q30*supply*1e12
 let energy_20_pj = -q20*supply*1e12
+let energy_overhead_pj = energy_20_pj
 print level_120_v fall_120_ns energy_120_pj
 print level_30_v fall_30_ns energy_30_pj
-print level_20_v fall_20_ns energy_20_pj
+print level_20_v fall_20_ns energy_20_pj energy_overhead_pj
 
-* bottom-plate line: time from raise to within 0.5 mV of the nominal vref
+* bottom-plate line: held level, then the time from raise to within 0.5 mV
+* of the nominal vref
 let half = supply/2
+meas tran bp_low find v(bp) at=179n > /dev/null
 meas tran t_raise when v(raise)=half rise=1 from=175n > /dev/null
 let bp_error = abs(v(bp) - vref_nominal)
 meas tran t_settled when bp_error=0.5m fall=LAST from=175n to=188n > /dev/null
+meas tran bp_end find bp_error at=188n > /dev/null
+if bp_end >= 0.5m
+  echo "error: the bottom-plate line is not within 0.5 mV of vref at 188 ns"
+  quit 1
+end
+let bp_low_mv = bp_low*1e3
 let bp_settle_ns = (t_settled - t_raise)*1e9
-print bp_settle_ns
+print bp_low_mv bp_settle_ns
 
 * phase driver at drive=1: input half swing to 90 % of the 100 fF line
 let hi_100 = 0.9*supply
@@ -137,5 +169,17 @@ meas tran t_out_f when v(line100)=lo_100 fall=1 from=185n > /dev/null
 let phase_rise_ps = (t_out_r - t_in_r)*1e12
 let phase_fall_ps = (t_out_f - t_in_f)*1e12
 print phase_rise_ps phase_fall_ps
+
+* phase driver energy per output transition, both supplies, one pulse
+meas tran qb_a integ i(Vpb_a)   from=175n to=335n > /dev/null
+meas tran qb_d integ i(Vpb_d)   from=175n to=335n > /dev/null
+meas tran q5_a integ i(Vp500_a) from=175n to=335n > /dev/null
+meas tran q5_d integ i(Vp500_d) from=175n to=335n > /dev/null
+meas tran q2_a integ i(Vp20_a)  from=175n to=335n > /dev/null
+meas tran q2_d integ i(Vp20_d)  from=175n to=335n > /dev/null
+let phase_booster_pj = -(qb_a + qb_d)*supply*1e12/2
+let phase_500_pj = -(q5_a + q5_d)*supply*1e12/2
+let phase_20_pj = -(q2_a + q2_d)*supply*1e12/2
+print phase_booster_pj phase_500_pj phase_20_pj
 .endc
 .end

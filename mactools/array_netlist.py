@@ -27,7 +27,7 @@ REFERENCE_DUMMY_ROW = 8
 
 # balance load of each column line: off 5 V NMOS drains, reset to vref with
 # the line, so the line tracks the cells' own junction parasitic
-BALANCE_WIDTH = 12.0
+BALANCE_WIDTH = 112.0
 BALANCE_FINGERS = 4
 LINE_WIRE_FF = {"col": 10, "x": 30, "gate": 20, "bp_per_unit": 4, "row": 5}
 
@@ -78,16 +78,15 @@ def netlist():
             out.append(f"Xr{row}c{bit} row{row} col{bit} {grp} {bp} wl{row} bl{bit} blb{bit} "
                        f"g_row g_col g_grp g_mul vdd vss mac_cell")
 
-    out += ["", "* " + "-" * 30 + " reference column, cells held at vref, never discharged"]
+    out += ["", "* " + "-" * 30 + " reference column, cells held at vref, never discharged",
+            "* Word line high with bl at vdd and blb at vss holds every reference bit at 1,",
+            "* so its top plate carries the weight-1 capacitance."]
     for row in range(ROWS):
         group = group_of(row)
         grp = "ys" if group is not None else "vref"
         bp = f"bpy{group}" if group is not None else "vss"
-        out.append(f"Xr{row}ref vref colr {grp} {bp} vss ref_bl ref_bl "
+        out.append(f"Xr{row}ref vref colr {grp} {bp} vdd vdd vss "
                    f"g_row g_col g_grp vss vdd vss mac_cell")
-    out.append("* the reference cells' bit lines idle at vdd through one tie")
-    out.append(f"XMreftie ref_bl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
-               f"ad=0.122 as=0.122 pd=1.42 ps=1.42 ; keeps the unused bit lines high")
 
     out += ["", "* " + "-" * 30 + " column lines: reset to vref, balance load, wire"]
     for line in [f"col{m}" for m in range(BITS)] + ["colr"]:

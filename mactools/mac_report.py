@@ -15,9 +15,14 @@ from pathlib import Path
 
 from mactools import vectors as vector_file
 from mactools.metrics import code_error, dot, ideal_code, worst_error
+from mactools.stimulus import FIRST_FRAME
 
 CODE_LINE = re.compile(r"^\s*code_(\d+)\s*=\s*(\S+)")
+FRAME_LINE = re.compile(r"^\s*frame_start_ns\s*=\s*(\S+)")
 LEVEL_TOLERANCE = 0.05
+# the logic's output delay and the bridge edge put the first phase 1 to 1.5 ns
+# after the clock edge that starts the frame
+FRAME_LAG_NS = (0.5, 2.0)
 
 
 class ReportError(ValueError):
@@ -52,6 +57,19 @@ def read_codes(log_text, count):
     return [found[index] for index in range(count)]
 
 
+def check_alignment(log_text):
+    """The stimulus assumes the first frame's clock edge; a run that disagrees is void."""
+    values = [FRAME_LINE.match(line) for line in log_text.splitlines()]
+    values = [float(match.group(1)) for match in values if match]
+    if not values:
+        raise ReportError("no frame_start_ns measured")
+    lag = values[-1] - FIRST_FRAME
+    if not FRAME_LAG_NS[0] <= lag <= FRAME_LAG_NS[1]:
+        raise ReportError(f"first frame starts at {values[-1]:.2f} ns, not just after "
+                          f"{FIRST_FRAME:g} ns: the stimulus is not aligned")
+    return values[-1]
+
+
 def table(codes, vectors):
     lines = [f"{'frame':>5} {'S':>5} {'D':>3} {'code':>4} {'error':>5}"]
     for index, (code, vector) in enumerate(zip(codes, vectors)):
@@ -76,7 +94,9 @@ def main(argv=None):
         log = Path(folder) / "run.log"
     try:
         loaded = vector_file.load(args.vectors)
-        codes = read_codes(Path(log).read_text(), len(loaded))
+        text = Path(log).read_text()
+        check_alignment(text)
+        codes = read_codes(text, len(loaded))
     except (vector_file.VectorError, ReportError) as error:
         raise SystemExit(f"error: {error}")
     except OSError as error:

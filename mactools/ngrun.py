@@ -117,7 +117,7 @@ def run(deck, corner, rundir, vdd=None, temp=None, mismatch=False, seed=1,
         extra=(), swap=None, params=None, timeout=3600):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    (rundir / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     (rundir / "run.sp").write_text(compose(deck, corner, vdd, temp, mismatch, seed, extra, swap, params))
     env = dict(os.environ, ROOT=str(ROOT))
     try:

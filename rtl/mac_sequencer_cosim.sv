@@ -1,17 +1,38 @@
 // ============================================================================
-// mac_sequencer_cosim.sv   vector ports for the ngspice co-simulation
+// mac_sequencer_cosim.sv   sequencer with its clock for ngspice benches
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-// ngspice maps the first net of a bridge list to the vector's top bit.
-module mac_sequencer_cosim (
-    input  logic [3:0]  din,
-    output logic [23:0] dout
+// ngspice maps the first net of a bridge list to the vector's top bit. The
+// clock is made here rather than bridged in: an analog clock edge is seen
+// again whenever ngspice rejects a time step across it, and the logic cannot
+// step back, so it would count that edge twice.
+module mac_sequencer_cosim #(
+    parameter real HALF_PERIOD = 5.0,
+    parameter real FIRST_EDGE  = 10.0
+) (
+    input  logic [2:0]  din,
+    output logic [24:0] dout
 );
 
+    logic clk;
+
+    initial begin
+        clk = 1'b0;
+        #(FIRST_EDGE);
+        forever begin
+            clk = 1'b1;
+            #(HALF_PERIOD);
+            clk = 1'b0;
+            #(HALF_PERIOD);
+        end
+    end
+
+    assign dout[24] = clk;
+
     mac_sequencer sequencer (
-        .clk      (din[3]),
+        .clk      (clk),
         .rst_n    (din[2]),
         .en       (din[1]),
         .cmp      (din[0]),

@@ -2,81 +2,67 @@
 * booster.sp   gate-line booster to about 1.9 vdd from vdd_drv
 * ============================================================================
 
-.subckt booster in g vdd_drv vss units=28
+.subckt booster in g vdd_drv vss units=19
 
-* input buffer
-XMi1n  fire_b       in           vss        vss      sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds fire_b against the level-shifter gate it drives
-XMi1p  fire_b       in           vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; balanced edges
-XMi2n  fire         fire_b       vss        vss      sky130_fd_pr__nfet_01v8       w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the level shifter, the delay and the hold gate
-XMi2p  fire         fire_b       vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; balanced edges
+* ---------------------------------------------------------------- widths ---
+.param w_pc   = {1.5*units}
+.param w_op   = {max(0.84, 0.7*units)}
+.param w_oc   = {max(0.42, 0.22*units)}
+.param w_on   = {max(0.42, 0.3*units)}
+.param w_lp   = {max(0.42, 0.3*units)}
+.param w_ln   = {max(0.42, 0.1*units)}
+.param w_kp   = {max(0.84, 0.7*units)}
+.param w_kn   = {max(0.42, 0.4*units)}
+.param w_ks   = {max(0.42, 0.2*units)}
+.param w_kh   = {max(0.42, 0.06*units)}
+.param w_en   = {max(0.42, 0.15*units)}
+.param w_ep   = {max(0.84, 0.2*units)}
+.param w_in   = {max(0.42, 0.1*units)}
+.param w_ik   = {max(0.42, 0.05*units)}
+.param w_ip   = {max(0.84, 0.4*units)}
 
-* kick delay, lets the precharge device turn off first
-XMd1n  late_b       fire         vss        vss      sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMd1p  late_b       fire         vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-XMd2n  late         late_b       vss        vss      sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds late against the NOR it drives
-XMd2p  late         late_b       vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; balanced edges
+* ------------------------------------------------------------------ idle ---
+* idle is high between firings and falls with in. It rises again only once
+* the kick is nearly down, so g hands its charge back to the boost capacitor
+* before the pull-down takes it.
+XMin   idle    in      vss      vss      sky130_fd_pr__nfet_01v8      w={w_in} l=0.15 ad={0.29*w_in} as={0.29*w_in} pd={2*(w_in+0.29)} ps={2*(w_in+0.29)} ; idle down in 0.1 ns, starts the rise
+XMik   idle    kick    vss      vss      sky130_fd_pr__nfet_01v8      w={w_ik} l=0.15 ad={0.29*w_ik} as={0.29*w_ik} pd={2*(w_ik+0.29)} ps={2*(w_ik+0.29)} ; weak, trips late on the falling kick
+XMip   idle_p  in      vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8      w={w_ip} l=0.15 ad={0.29*w_ip} as={0.29*w_ip} pd={2*(w_ip+0.29)} ps={2*(w_ip+0.29)} ; series pull-up
+XMik_p idle    kick    idle_p   vdd_drv  sky130_fd_pr__pfet_01v8      w={w_ip} l=0.15 ad={0.29*w_ip} as={0.29*w_ip} pd={2*(w_ip+0.29)} ps={2*(w_ip+0.29)} ; hands over to the pull-down without a step in the fall
 
-* kick enable, held until g is down
-* The g inputs are 5 V devices because g reaches 2 vdd. The kick falls only
-* once g is below about 0.5 V, so the output PMOS drain never rises above its well.
-XMk1p  kick_stack   late         vdd_drv    vdd_drv  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=0.5 ad=1.0 as=1.0 pd=5.0 ps=5.0 ; series pull-up, 5 V because g couples into kick_stack
-XMk2p  kick_b       g            kick_stack vdd_drv  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=0.5 ad=1.0 as=1.0 pd=5.0 ps=5.0 ; series pull-up, g sense
-XMk1n  kick_b       late         vss        vss      sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMk2n  kick_b       g            vss        vss      sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; minimum, g sense
+* ------------------------------------------------------------------ lock ---
+XMlp   lock    idle    boot     boot     sky130_fd_pr__pfet_g5v0d10v5 w={w_lp} l=0.5 ad={0.5*w_lp} as={0.5*w_lp} pd={2*(w_lp+0.5)} ps={2*(w_lp+0.5)} ; lock within 0.75 V of boot through the kick
+XMln   lock    idle    vss      vss      sky130_fd_pr__nfet_g5v0d10v5 w={w_ln} l=0.5 ad={0.5*w_ln} as={0.5*w_ln} pd={2*(w_ln+0.5)} ps={2*(w_ln+0.5)} ; opens the precharge after the fall
 
-* kick driver
-XMa1n  kick1        kick_b       vss        vss      sky130_fd_pr__nfet_01v8       w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; taper stage
-XMa1p  kick1        kick_b       vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; taper stage
-XMa2n  kick2        kick1        vss        vss      sky130_fd_pr__nfet_01v8       w={max(0.42,0.1*units)} l=0.15 ad={0.29*max(0.42,0.1*units)} as={0.29*max(0.42,0.1*units)} pd={2*(max(0.42,0.1*units)+0.29)} ps={2*(max(0.42,0.1*units)+0.29)} ; taper stage
-XMa2p  kick2        kick1        vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w={max(0.84,0.2*units)} l=0.15 ad={0.29*max(0.84,0.2*units)} as={0.29*max(0.84,0.2*units)} pd={2*(max(0.84,0.2*units)+0.29)} ps={2*(max(0.84,0.2*units)+0.29)} ; taper stage
-XMa3n  kick         kick2        vss        vss      sky130_fd_pr__nfet_01v8       w={max(0.42,0.4*units)} l=0.15 ad={0.29*max(0.42,0.4*units)} as={0.29*max(0.42,0.4*units)} pd={2*(max(0.42,0.4*units)+0.29)} ps={2*(max(0.42,0.4*units)+0.29)} ; kick fall after g is down, not timing critical
-XMa3p  kick         kick2        vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w={max(0.84,0.8*units)} l=0.15 ad={0.29*max(0.84,0.8*units)} as={0.29*max(0.84,0.8*units)} pd={2*(max(0.84,0.8*units)+0.29)} ps={2*(max(0.84,0.8*units)+0.29)} ; kick rise sets the g rise, 0.65 ns at 150 fF
+* ------------------------------------------------------------ kick enable ---
+* The native input holds the kick until lock has started to rise, so the
+* precharge device is turning off before boot goes above vdd_drv.
+XMen_l kick_b  lock    kick_n   vss      sky130_fd_pr__nfet_05v0_nvt  w={w_en} l=0.9 ad={0.5*w_en} as={0.5*w_en} pd={2*(w_en+0.5)} ps={2*(w_en+0.5)} ; native, 5 V gate for lock
+XMen_i kick_n  in      vss      vss      sky130_fd_pr__nfet_01v8      w={w_en} l=0.15 ad={0.29*w_en} as={0.29*w_en} pd={2*(w_en+0.29)} ps={2*(w_en+0.29)} ; series pull-down
+XMep_l kick_b  lock    vdd_drv  vdd_drv  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; minimum, holds kick_b while lock is low
+XMep_i kick_b  in      vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8      w={w_ep} l=0.15 ad={0.29*w_ep} as={0.29*w_ep} pd={2*(w_ep+0.29)} ps={2*(w_ep+0.29)} ; kick fall starts 0.1 ns after in
 
-* boost capacitor
-XCb      boot    kick    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={units} ; 206 fF a unit, 28 units give 1.91 vdd on 150 fF at ss_cold
-Cwire_kick kick  vss     {6f*units}   ; wire estimate, bottom plate (met3) to substrate
-Cwire_boot boot  vss     {5f+0.5f*units} ; wire estimate
+* ------------------------------------------------------------------ kick ---
+* The kick falls through a native device with its gate at vdd_drv, whose
+* current hardly moves over the corners, so the fall of g is corner-stable.
+XMkp   kick    kick_b  vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8      w={w_kp} l=0.15 ad={0.29*w_kp} as={0.29*w_kp} pd={2*(w_kp+0.29)} ps={2*(w_kp+0.29)} ; kick rise sets the g rise, below 1.1 ns at ss_cold
+XMkn   kick    kick_b  kick_s   vss      sky130_fd_pr__nfet_01v8      w={w_kn} l=0.15 ad={0.29*w_kn} as={0.29*w_kn} pd={2*(w_kn+0.29)} ps={2*(w_kn+0.29)} ; switch, twice the native so it never limits
+XMks   kick_s  vdd_drv vss      vss      sky130_fd_pr__nfet_03v3_nvt  w={w_ks} l=0.5 ad={0.5*w_ks} as={0.5*w_ks} pd={2*(w_ks+0.5)} ps={2*(w_ks+0.5)} ; native, sets the first half of the g fall
+XMkh   kick    idle    vss      vss      sky130_fd_pr__nfet_01v8      w={w_kh} l=0.15 ad={0.29*w_kh} as={0.29*w_kh} pd={2*(w_kh+0.29)} ps={2*(w_kh+0.29)} ; holds the kick down between firings and at a cold start
 
-* precharge hold, fire or delayed kick
-XMh1n  kick_late_b  kick         vss        vss      sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMh1p  kick_late_b  kick         vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-XMh2n  kick_late    kick_late_b  vss        vss      sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds kick_late against the NOR it drives
-XMh2p  kick_late    kick_late_b  vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; balanced edges
-XMh3p  hold_stack   fire         vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pull-up
-XMh4p  hold_n       kick_late    hold_stack vdd_drv  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pull-up
-XMh3n  hold_n       fire         vss        vss      sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fast hold on the rising edge
-XMh4n  hold_n       kick_late    vss        vss      sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMh5n  hold         hold_n       vss        vss      sky130_fd_pr__nfet_01v8       w={max(0.42,0.05*units)} l=0.15 ad={0.29*max(0.42,0.05*units)} as={0.29*max(0.42,0.05*units)} pd={2*(max(0.42,0.05*units)+0.29)} ps={2*(max(0.42,0.05*units)+0.29)} ; taper stage
-XMh5p  hold         hold_n       vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w={max(0.84,0.1*units)} l=0.15 ad={0.29*max(0.84,0.1*units)} as={0.29*max(0.84,0.1*units)} pd={2*(max(0.84,0.1*units)+0.29)} ps={2*(max(0.84,0.1*units)+0.29)} ; taper stage
-XMh6n  hold_b       hold         vss        vss      sky130_fd_pr__nfet_01v8       w={max(0.42,0.2*units)} l=0.15 ad={0.29*max(0.42,0.2*units)} as={0.29*max(0.42,0.2*units)} pd={2*(max(0.42,0.2*units)+0.29)} ps={2*(max(0.42,0.2*units)+0.29)} ; holds hold_b against the lock swing coupled through the gates it drives
-XMh6p  hold_b       hold         vdd_drv    vdd_drv  sky130_fd_pr__pfet_01v8       w={max(0.84,0.4*units)} l=0.15 ad={0.29*max(0.84,0.4*units)} as={0.29*max(0.84,0.4*units)} pd={2*(max(0.84,0.4*units)+0.29)} ps={2*(max(0.84,0.4*units)+0.29)} ; holds hold_b against the lock swing
+* -------------------------------------------------------- boost capacitor ---
+XCb    boot    kick    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={units} ; 206 fF a unit, 19 units give 1.895 vdd on 150 fF at ss_cold
+Cwire_kick kick    vss     {1.5f*units + 1.8f*sqrt(units) + 5f} ; wire estimate, one merged bottom plate over field oxide
+Cwire_boot boot    vss     {5f + 0.5f*(w_pc+w_op+w_lp)} ; wire estimate, with the n-well of the three boot PMOS
 
-* output level shifter, supplied from boot
-XMs1n  sel_b        fire         vss        vss      sky130_fd_pr__nfet_g5v0d10v5  w=2 l=0.5 ad=1.0 as=1.0 pd=5.0 ps=5.0 ; overrides XMs1p while boot is still at vdd
-XMs2n  sel          fire_b       vss        vss      sky130_fd_pr__nfet_g5v0d10v5  w=1 l=0.5 ad=0.5 as=0.5 pd=3.0 ps=3.0 ; overrides XMs2p at full boost
-XMs1p  sel_b        sel          boot       boot     sky130_fd_pr__pfet_g5v0d10v5  w=1 l=0.5 ad=0.5 as=0.5 pd=3.0 ps=3.0 ; turns the output PMOS off within 0.2 ns
-XMs2p  sel          sel_b        boot       boot     sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; weak keeper
+* -------------------------------------------------------------- precharge ---
+* The well of every boot PMOS is boot itself. It is above vdd_drv except
+* just after the kick falls (by up to 0.25 V) and during a wake ramp.
+XMpc   boot    lock    vdd_drv  boot     sky130_fd_pr__pfet_g5v0d10v5 w={w_pc} l=0.5 ad={0.5*w_pc} as={0.5*w_pc} pd={2*(w_pc+0.5)} ps={2*(w_pc+0.5)} ; cold start, first firing within 0.5 % 20 ns after vdd_drv rises
 
-* output
-* The pull-down gate swings to boot, so the fall rate hardly moves with corner.
-XMop   g            sel_b        boot       boot     sky130_fd_pr__pfet_g5v0d10v5  w={max(0.84,0.25*units)} l=0.5 ad={0.5*max(0.84,0.25*units)} as={0.5*max(0.84,0.25*units)} pd={2*(max(0.84,0.25*units)+0.5)} ps={2*(max(0.84,0.25*units)+0.5)} ; charge transfer to g well inside the kick edge
-XMon   g            sel_b        vss        vss      sky130_fd_pr__nfet_g5v0d10v5  w={max(0.42,0.05*units)} l={0.5*max(1,11.2/units)} ad={0.5*max(0.42,0.05*units)} as={0.5*max(0.42,0.05*units)} pd={2*(max(0.42,0.05*units)+0.5)} ps={2*(max(0.42,0.05*units)+0.5)} ; fall about 1 ns, W/L scales with the load
-
-* precharge gate, an inverter supplied from boot
-* hold is low only while boot is at or below vdd_drv, so a vdd_drv-level input
-* turns the pull-up off and no level shifter is needed here.
-XMlp   lock         hold_b       boot       boot     sky130_fd_pr__pfet_g5v0d10v5  w={max(0.42,0.375*units)} l=0.5 ad={0.5*max(0.42,0.375*units)} as={0.5*max(0.42,0.375*units)} pd={2*(max(0.42,0.375*units)+0.5)} ps={2*(max(0.42,0.375*units)+0.5)} ; lock must track boot through the kick
-XMln   lock         hold_b       vss        vss      sky130_fd_pr__nfet_g5v0d10v5  w={max(0.42,0.25*units)} l=0.5 ad={0.5*max(0.42,0.25*units)} as={0.5*max(0.42,0.25*units)} pd={2*(max(0.42,0.25*units)+0.5)} ps={2*(max(0.42,0.25*units)+0.5)} ; turns the precharge on after the kick
-
-* precharge and well switch
-* Only a PMOS with its gate at 0 V brings boot to the full vdd_drv from cold
-* within 20 ns. Its well is switched to boot before every kick and back to
-* vdd_drv after it. No junction is forward biased by more than 0.35 V, except
-* during a 1 ns wake ramp, when the well lags vdd_drv by up to 0.7 V for less
-* than a nanosecond.
-XMpc   boot         lock         vdd_drv    well     sky130_fd_pr__pfet_g5v0d10v5  w={2.5*units} l=0.5 ad={0.5*2.5*units} as={0.5*2.5*units} pd={2*(2.5*units+0.5)} ps={2*(2.5*units+0.5)} ; cold start, boot within 0.5 % 20 ns after the header closes at sf
-XMdi   vdd_drv      vdd_drv      boot       vss      sky130_fd_pr__nfet_g5v0d10v5  w={0.5*units} l=0.5 ad={0.5*0.5*units} as={0.5*0.5*units} pd={2*(0.5*units+0.5)} ps={2*(0.5*units+0.5)} ; cold start, takes boot to vdd_drv minus a threshold at no cost per firing
-XMw1   well         lock         vdd_drv    well     sky130_fd_pr__pfet_g5v0d10v5  w={max(0.42,0.15*units)} l=0.5 ad={0.5*max(0.42,0.15*units)} as={0.5*max(0.42,0.15*units)} pd={2*(max(0.42,0.15*units)+0.5)} ps={2*(max(0.42,0.15*units)+0.5)} ; well to vdd_drv while idle
-XMw2   well         sel_b        boot       well     sky130_fd_pr__pfet_g5v0d10v5  w={max(0.42,0.15*units)} l=0.5 ad={0.5*max(0.42,0.15*units)} as={0.5*max(0.42,0.15*units)} pd={2*(max(0.42,0.15*units)+0.5)} ps={2*(max(0.42,0.15*units)+0.5)} ; well follows boot through the kick
+* ---------------------------------------------------------------- output ---
+XMop   g       idle    boot     boot     sky130_fd_pr__pfet_g5v0d10v5 w={w_op} l=0.5 ad={0.5*w_op} as={0.5*w_op} pd={2*(w_op+0.5)} ps={2*(w_op+0.5)} ; g follows boot down within 0.4 V
+XMoc   g       vdd_drv pd_mid   vss      sky130_fd_pr__nfet_05v0_nvt  w={w_oc} l=0.9 ad={0.5*w_oc} as={0.5*w_oc} pd={2*(w_oc+0.5)} ps={2*(w_oc+0.5)} ; native, sets the second half of the fall and shields XMon from g
+XMon   pd_mid  idle    vss      vss      sky130_fd_pr__nfet_01v8      w={w_on} l=0.15 ad={0.29*w_on} as={0.29*w_on} pd={2*(w_on+0.29)} ps={2*(w_on+0.29)} ; switch, never limits the native
 
 .ends booster

@@ -29,6 +29,11 @@ XMdis   top qb    mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMmul   mid g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's
 XMclamp mid q     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds mid of a weight-1 cell at vss
 
+* ------------------------------------------------------------ weight-1 twin
+XMtwin  top q     twin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the discharge device, on for weight 1
+XMtw5   twin vss  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; drain of an off mul device
+XMtw18  twin vss  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drain of an off clamp
+
 * The mul device is wider than the row switch because the row switch opens
 * between two floating nodes and leaves more of its charge on the top plate
 * than a device of the same size opening against vss. At W = 0.6 um the mul
@@ -37,5 +42,9 @@ XMclamp mid q     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * Without the clamp, the mul opening charge would take the floating mid node
 * of a weight-1 cell to about -0.3 V. The discharge device would then conduct
 * and drain that cell's top plate for the rest of the frame.
+*
+* A weight-0 cell carries the mid node on its top plate through the discharge
+* device. The twin gives a weight-1 cell the same node, so that the top plate's
+* capacitance, and with it the column and SAR gain, does not follow the weights.
 
 .ends mac_cell

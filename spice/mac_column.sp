@@ -39,53 +39,47 @@ Xrow14 x56 x57 x58 x59 drv clear g_short row14 vdd_drv vss row_dac
 Xrow15 x60 x61 x62 x63 drv clear g_short row15 vdd_drv vss row_dac
 
 * ------------------------------------------------------------ phase drivers
-Xph_rst   rst_ph   iso_b rst_in   vdd vdd_drv vss phase_driver
-Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver
-Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver
-Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver
-Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver
-Xph_mul   mul_ph   iso_b mul_in   vdd vdd_drv vss phase_driver
-Xph_col   col_ph   iso_b col_in   vdd vdd_drv vss phase_driver
-Xph_grp   grp_ph   iso_b grp_in   vdd vdd_drv vss phase_driver
-Xph_cmp   cmp_clk  iso_b cmp_clk_l vdd vdd_drv vss phase_driver
-Xph_rx0   raise_x0 iso_b up_x0    vdd vdd_drv vss phase_driver
-Xph_rx1   raise_x1 iso_b up_x1    vdd vdd_drv vss phase_driver
-Xph_rx2   raise_x2 iso_b up_x2    vdd vdd_drv vss phase_driver
-Xph_rx3   raise_x3 iso_b up_x3    vdd vdd_drv vss phase_driver
-Xph_ry0   raise_y0 iso_b up_y0    vdd vdd_drv vss phase_driver
-Xph_ry1   raise_y1 iso_b up_y1    vdd vdd_drv vss phase_driver
-Xph_ry2   raise_y2 iso_b up_y2    vdd vdd_drv vss phase_driver
-Xph_ry3   raise_y3 iso_b up_y3    vdd vdd_drv vss phase_driver
+Xph_rst   rst_ph   iso_b rst_in   vdd vdd_drv vss phase_driver drive=0.25
+Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5
+Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver drive=0.25
+Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver drive=1
+Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver drive=0.25
+Xph_mul   mul_ph   iso_b mul_in   vdd vdd_drv vss phase_driver drive=0.25
+Xph_col   col_ph   iso_b col_in   vdd vdd_drv vss phase_driver drive=0.25
+Xph_grp   grp_ph   iso_b grp_in   vdd vdd_drv vss phase_driver drive=0.25
+Xph_cmp   cmp_clk  iso_b cmp_clk_l vdd vdd_drv vss phase_driver drive=0.25
+Xph_rx0   raise_x0 iso_b up_x0    vdd vdd_drv vss phase_driver drive=0.25
+Xph_rx1   raise_x1 iso_b up_x1    vdd vdd_drv vss phase_driver drive=0.25
+Xph_rx2   raise_x2 iso_b up_x2    vdd vdd_drv vss phase_driver drive=0.25
+Xph_rx3   raise_x3 iso_b up_x3    vdd vdd_drv vss phase_driver drive=0.25
+Xph_ry0   raise_y0 iso_b up_y0    vdd vdd_drv vss phase_driver drive=0.25
+Xph_ry1   raise_y1 iso_b up_y1    vdd vdd_drv vss phase_driver drive=0.25
+Xph_ry2   raise_y2 iso_b up_y2    vdd vdd_drv vss phase_driver drive=0.25
+Xph_ry3   raise_y3 iso_b up_y3    vdd vdd_drv vss phase_driver drive=0.25
 Cwire_drv drv vss 60f ; wire estimate, 16 row DACs
 Cwire_clear clear vss 60f ; wire estimate, 16 row DACs
 Cwire_cmp_clk_l cmp_clk_l vss 5f ; wire estimate
 
 * ------------------------------------------------------------ boosted gate lines
-Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=6
-Xbst_row   row_in   g_row   vdd_drv vss booster units=28
-Xbst_short short_in g_short vdd_drv vss booster units=22
-Xbst_mul   mul_in   g_mul   vdd_drv vss booster units=22
-Xbst_col   col_in   g_col   vdd_drv vss booster units=28
-Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=28
+Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=4
+Xbst_row   row_in   g_row   vdd_drv vss booster units=19
+Xbst_short short_in g_short vdd_drv vss booster units=23
+Xbst_mul   mul_in   g_mul   vdd_drv vss booster units=19
+Xbst_col   col_in   g_col   vdd_drv vss booster units=19
+Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=19
 Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
 
 * ------------------------------------------------------------ SAR bottom plates
-Xbst_x0 up_x0 gup_x0 vdd_drv vss booster units=4
-Xbst_x1 up_x1 gup_x1 vdd_drv vss booster units=4
-Xbst_x2 up_x2 gup_x2 vdd_drv vss booster units=4
-Xbst_x3 up_x3 gup_x3 vdd_drv vss booster units=4
-Xbst_y0 up_y0 gup_y0 vdd_drv vss booster units=4
-Xbst_y1 up_y1 gup_y1 vdd_drv vss booster units=4
-Xbst_y2 up_y2 gup_y2 vdd_drv vss booster units=4
-Xbst_y3 up_y3 gup_y3 vdd_drv vss booster units=4
-Xbp_x0 up_x0 gup_x0 bpx0 vref vdd_drv vss bp_driver
-Xbp_x1 up_x1 gup_x1 bpx1 vref vdd_drv vss bp_driver
-Xbp_x2 up_x2 gup_x2 bpx2 vref vdd_drv vss bp_driver
-Xbp_x3 up_x3 gup_x3 bpx3 vref vdd_drv vss bp_driver
-Xbp_y0 up_y0 gup_y0 bpy0 vref vdd_drv vss bp_driver
-Xbp_y1 up_y1 gup_y1 bpy1 vref vdd_drv vss bp_driver
-Xbp_y2 up_y2 gup_y2 bpy2 vref vdd_drv vss bp_driver
-Xbp_y3 up_y3 gup_y3 bpy3 vref vdd_drv vss bp_driver
+* The pull-up is a native NMOS gated by the raise line itself, so g_up is
+* tied to raise.
+Xbp_x0 up_x0 up_x0 bpx0 vref vdd_drv vss bp_driver
+Xbp_x1 up_x1 up_x1 bpx1 vref vdd_drv vss bp_driver
+Xbp_x2 up_x2 up_x2 bpx2 vref vdd_drv vss bp_driver
+Xbp_x3 up_x3 up_x3 bpx3 vref vdd_drv vss bp_driver
+Xbp_y0 up_y0 up_y0 bpy0 vref vdd_drv vss bp_driver
+Xbp_y1 up_y1 up_y1 bpy1 vref vdd_drv vss bp_driver
+Xbp_y2 up_y2 up_y2 bpy2 vref vdd_drv vss bp_driver
+Xbp_y3 up_y3 up_y3 bpy3 vref vdd_drv vss bp_driver
 
 * ------------------------------------------------------------ comparator
 Xcmp xs ys cmp_clk_l cmp vdd_drv vss comparator

@@ -10,8 +10,10 @@ LOW = ((1,) * 16, (1,) * 16)       # S = 16, D = 1
 HIGH = ((15,) * 16, (15,) * 16)    # S = 3600, D = 29
 
 
-def log(*values):
-    return "\n".join(f"code_{i}               =  {v:.6e}" for i, v in enumerate(values)) + "\n"
+def log(*values, start=171.1):
+    lines = [f"code_{i}               =  {v:.6e}" for i, v in enumerate(values)]
+    lines.append(f"frame_start_ns      =  {start:.6e}")
+    return "\n".join(lines) + "\n"
 
 
 def test_codes_read_in_frame_order():
@@ -56,3 +58,22 @@ def test_missing_log_fails(tmp_path):
     vectors.write_text(" ".join(map(str, LOW[0] + LOW[1])) + "\n")
     with pytest.raises(SystemExit):
         mac_report.main([str(vectors), "--log", str(tmp_path / "absent.log")])
+
+
+@pytest.mark.parametrize("start", [161.1, 181.1])
+def test_misaligned_run_fails(tmp_path, start):
+    vectors = tmp_path / "v.txt"
+    vectors.write_text(" ".join(map(str, LOW[0] + LOW[1])) + "\n")
+    run = tmp_path / "run.log"
+    run.write_text(log(1.0, start=start))
+    with pytest.raises(SystemExit, match="not aligned"):
+        mac_report.main([str(vectors), "--log", str(run)])
+
+
+def test_missing_frame_start_fails(tmp_path):
+    vectors = tmp_path / "v.txt"
+    vectors.write_text(" ".join(map(str, LOW[0] + LOW[1])) + "\n")
+    run = tmp_path / "run.log"
+    run.write_text("code_0 = 1.0\n")
+    with pytest.raises(SystemExit, match="frame_start_ns"):
+        mac_report.main([str(vectors), "--log", str(run)])

@@ -1,0 +1,16 @@
+===============================
+Column deck twice as slow as needed
+===============================
+
+Two frames of the column deck took 435 s of analysis at tt (4,746 time
+points for 490 ns).
+
+Cause: ngspice lowers the transient tolerance factor trtol from 7 to 1
+whenever XSPICE devices are present, and the co-simulated sequencer and its
+bridges are such devices.
+
+Fix: ``set xtrtol=7`` in the run's start-up file restores the usual factor
+(sign-off configuration ``[spice] init`` and ``mactools/ngrun.py``). The same
+two frames then took 235 s (2,531 points) and measured the same figures.
+The solver is KLU (``.options klu``), which halved the matrix time against
+the default sparse solver on this deck.
