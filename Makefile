@@ -41,6 +41,7 @@ generated:
 	$(PYTHON) -m mactools.stimulus tests/cases/wake_mid.txt --hold --out benches/wake_stimulus.inc
 	$(PYTHON) -m mactools.stimulus tests/cases/zero_then_full.txt --no-readout --out benches/column_stimulus.inc
 	$(PYTHON) -m mactools.array_netlist --out spice/mac_array.sp
+	$(PYTHON) -m mactools.memory_stimulus --out benches/memory_stimulus.inc
 
 # ------------------------------------------------------------ column runs
 mac: setup rtl

@@ -32,16 +32,6 @@ Xbl1 bl1 blb1 wdata1 we re rdata1 vdd_mem vss bitline
 Xbl2 bl2 blb2 wdata2 we re rdata2 vdd_mem vss bitline
 Xbl3 bl3 blb3 wdata3 we re rdata3 vdd_mem vss bitline
 
-* mac_array carries no bit-line wire yet, so its estimate is placed here.
-Cwire_bl0  bl0  vss 20f ; wire estimate, bit line along the array
-Cwire_bl1  bl1  vss 20f ; wire estimate, bit line along the array
-Cwire_bl2  bl2  vss 20f ; wire estimate, bit line along the array
-Cwire_bl3  bl3  vss 20f ; wire estimate, bit line along the array
-Cwire_blb0 blb0 vss 20f ; wire estimate, bit line along the array
-Cwire_blb1 blb1 vss 20f ; wire estimate, bit line along the array
-Cwire_blb2 blb2 vss 20f ; wire estimate, bit line along the array
-Cwire_blb3 blb3 vss 20f ; wire estimate, bit line along the array
-
 Cload_rdata0 rdata0 vss 10f ; sequencer input bridge and wire
 Cload_rdata1 rdata1 vss 10f ; sequencer input bridge and wire
 Cload_rdata2 rdata2 vss 10f ; sequencer input bridge and wire

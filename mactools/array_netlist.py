@@ -29,7 +29,7 @@ REFERENCE_DUMMY_ROW = 8
 # the line, so the line tracks the cells' own junction parasitic
 BALANCE_WIDTH = 112.0
 BALANCE_FINGERS = 4
-LINE_WIRE_FF = {"col": 10, "x": 30, "gate": 20, "bp_per_unit": 4, "row": 5}
+LINE_WIRE_FF = {"col": 10, "x": 30, "gate": 20, "bp_per_unit": 4, "row": 5, "bit": 20}
 
 
 def check_groups():
@@ -109,6 +109,9 @@ def netlist():
         out.append(f"Cwire_{line} {line} vss {LINE_WIRE_FF['gate']}f ; wire estimate")
     for row in range(ROWS):
         out.append(f"Cwire_row{row} row{row} vss {LINE_WIRE_FF['row']}f ; wire estimate")
+    for bit in range(BITS):
+        for line in (f"bl{bit}", f"blb{bit}"):
+            out.append(f"Cwire_{line} {line} vss {LINE_WIRE_FF['bit']}f ; wire estimate, 16 cells")
     for k in range(BITS):
         units = 2 ** k
         for side in ("x", "y"):

@@ -66,15 +66,18 @@ XMs8 n8 g_short row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 p
 XMs0 n0 g_short row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 ; as the cell switches
 
 * ------------------------------------------------------------ proportional load
-* Per unit: three cell switch drains and the row line's two drains per cell
-* (5 V), one qb drain (1.8 V) and a wire share; less what the group has.
-XMj1_h n1 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5 ad=1.2 as=1.2 pd=5.8 ps=5.8 ; 1 x 3.0 um less the short switch
+* Per unit: what a cell and its share of the row line put on group 4 (switch
+* drains, the discharge and twin devices, wire), less what the group has. The
+* 5 V width per unit was set at tt by the row_step bench: 3.0 um from the
+* drains alone left group 4 9 % heavy, 6.9 um brings every step within 0.07
+* of a row step.
+XMj1_h n1 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 ad=3.15 as=3.15 pd=13.6 ps=13.6 ; 1 x 6.9 um less the short switch, set by the row_step bench
 XMj1_l n1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1 qb drain
-XMj2_h n2 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.4 l=0.5 ad=2.7 as=2.7 pd=11.8 ps=11.8 ; 2 x 3.0 um less the short switch
+XMj2_h n2 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.2 l=0.5 ad=6.6 as=6.6 pd=27.4 ps=27.4 ; 2 x 6.9 um less the short switch
 XMj2_l n2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; 2 qb drains
-XMj8_h n8 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=23.4 l=0.5 ad=11.7 as=11.7 pd=47.8 ps=47.8 ; 8 x 3.0 um less the short switch
+XMj8_h n8 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54.6 l=0.5 ad=27.3 as=27.3 pd=110.2 ps=110.2 ; 8 x 6.9 um less the short switch
 XMj8_l n8 vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; 8 qb drains
-XMj0_h n0 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5 ad=1.2 as=1.2 pd=5.8 ps=5.8 ; 1 x 3.0 um less the short switch
+XMj0_h n0 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 ad=3.15 as=3.15 pd=13.6 ps=13.6 ; 1 x 6.9 um less the short switch
 XMj0_p n0 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; a 1-unit driver's drains, which the others have
 Cwire_n1 n1 vss 2.25f ; wire estimate, 1 unit
 Cwire_n2 n2 vss 4.5f ; wire estimate, 2 units
