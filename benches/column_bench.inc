@@ -14,9 +14,14 @@ Vvdd_mem vdd_mem 0 {vdd}
 Vvref vref_drive 0 {vref}
 Rvref vref_drive vref 100 ; bench reference, 100 ohm source
 
-* ------------------------------------------------------------ reset
-* The clock is made inside the co-simulated logic, rising at 10 ns and every
-* 10 ns after; the bridged copy on node clk is for measurements only.
+* ------------------------------------------------------------ clock and reset
+* The clock feeds only the logic, so it stays a digital signal: 100 MHz,
+* first rising edge at 10 ns. An analog clock would put some 25 time points
+* into every period of a long sleep.
+Vclock_control clock_control 0 0
+Aclock clock_control d_clk clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p)
 Vrst rst_drive 0 pwl(0 0 15n 0 15.1n {vdd})
 Rrst rst_drive rst_n 1k
 Vre re_drive 0 0
@@ -29,8 +34,8 @@ Ccmp_bridge cmp 0 5f ; input of the bridge
 .model bridge_read dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 
 Ain [rst_n en cmp] [d_rst_n d_en d_cmp] bridge_in
-Aseq [d_rst_n d_en d_cmp]
-+ [d_clk d_rst d_row d_drv d_short d_mul d_col d_grp d_cmp_clk
+Aseq [d_clk d_rst_n d_en d_cmp]
++ [d_rst d_row d_drv d_short d_mul d_col d_grp d_cmp_clk
 +  d_rx3 d_rx2 d_rx1 d_rx0 d_ry3 d_ry2 d_ry1 d_ry0
 +  d_sleep d_iso_b d_code4 d_code3 d_code2 d_code1 d_code0 d_done] sequencer
 Aout [d_rst d_row d_drv d_short d_mul d_col d_grp d_cmp_clk
@@ -76,7 +81,6 @@ Crdata3 rdata3 0 5f ; next stage input
 
 * ------------------------------------------------------------ readout of code and done
 Aread [d_code4 d_code3 d_code2 d_code1 d_code0 d_done] [c4 c3 c2 c1 c0 done] bridge_read
-Aclock [d_clk] [clk] bridge_out
 Bcode code 0 V = 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)
 .meas tran frame_start when v(rst_ph)={vdd/2} rise=1
 .meas tran frame_start_ns param='frame_start * 1e9'

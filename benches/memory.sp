@@ -24,7 +24,7 @@ Xarray row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 xs ys
 + bpx0 bpx1 bpx2 bpx3 bpy0 bpy1 bpy2 bpy3
-+ g_row g_col g_grp g_mul g_rst vref vdd vss mac_array
++ g_row g_col g_grp g_mul g_rst rref vref vdd vss mac_array
 
 * ------------------------------------------------------------ bit lines
 Xbl0 bl0 blb0 wdata0 we re rdata0 vdd_mem vss bitline
@@ -77,5 +77,6 @@ Rrow15 row15 vss 100k
 
 Rxs xs vref 100k
 Rys ys vref 100k
+Rrref rref vref 100k ; reference row line, idle as the rows are
 
 .end

@@ -59,7 +59,7 @@ def netlist():
     ports = ([f"row{r}" for r in range(ROWS)] + [f"wl{r}" for r in range(ROWS)]
              + [f"bl{m}" for m in range(BITS)] + [f"blb{m}" for m in range(BITS)]
              + ["xs", "ys"] + [f"bpx{k}" for k in range(BITS)] + [f"bpy{k}" for k in range(BITS)]
-             + ["g_row", "g_col", "g_grp", "g_mul", "g_rst", "vref", "vdd", "vss"])
+             + ["g_row", "g_col", "g_grp", "g_mul", "g_rst", "rref", "vref", "vdd", "vss"])
     out = ["* " + "=" * 76,
            "* mac_array.sp   16 x 4 weight cells and reference column",
            "* " + "=" * 76,
@@ -79,13 +79,16 @@ def netlist():
                        f"g_row g_col g_grp g_mul vdd vss mac_cell")
 
     out += ["", "* " + "-" * 30 + " reference column, cells held at vref, never discharged",
+            "* The reference cells take vref through their own row line rref, which the",
+            "* column leaves floating at vref when the row switches open, as a signal",
+            "* row line is.",
             "* Word line high with bl at vdd and blb at vss holds every reference bit at 1,",
             "* so its top plate carries the weight-1 capacitance."]
     for row in range(ROWS):
         group = group_of(row)
         grp = "ys" if group is not None else "vref"
         bp = f"bpy{group}" if group is not None else "vss"
-        out.append(f"Xr{row}ref vref colr {grp} {bp} vdd vdd vss "
+        out.append(f"Xr{row}ref rref colr {grp} {bp} vdd vdd vss "
                    f"g_row g_col g_grp vss vdd vss mac_cell")
 
     out += ["", "* " + "-" * 30 + " column lines: reset to vref, balance load, wire"]

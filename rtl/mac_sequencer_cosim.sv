@@ -1,35 +1,30 @@
 // ============================================================================
-// mac_sequencer_cosim.sv   sequencer with its clock for ngspice benches
+// mac_sequencer_cosim.sv   sequencer with vector ports for ngspice benches
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-// ngspice maps the first net of a bridge list to the vector's top bit. The
-// clock is made here rather than bridged in: an analog clock edge is seen
-// again whenever ngspice rejects a time step across it, and the logic cannot
-// step back, so it would count that edge twice.
-module mac_sequencer_cosim #(
-    parameter real HALF_PERIOD = 5.0,
-    parameter real FIRST_EDGE  = 10.0
-) (
-    input  logic [2:0]  din,
-    output logic [24:0] dout
+// ngspice maps the first net of a bridge list to the vector's top bit.
+//
+// When ngspice rejects a time step across an edge it can pass the edge again,
+// and the logic cannot step back, so it would count a clock edge twice. The
+// clock is therefore taken only when it has held its level for 1 ns. A clock
+// made inside the logic instead runs ahead of a rejected step, which the
+// Icarus interface reports as a time reversal.
+module mac_sequencer_cosim (
+    input  logic [3:0]  din,
+    output logic [23:0] dout
 );
 
-    logic clk;
+    logic    clk = 1'b0;
+    realtime last_edge = -1.0e3;
 
-    initial begin
-        clk = 1'b0;
-        #(FIRST_EDGE);
-        forever begin
-            clk = 1'b1;
-            #(HALF_PERIOD);
-            clk = 1'b0;
-            #(HALF_PERIOD);
+    always @(din[3]) begin
+        if (din[3] !== clk && $realtime - last_edge > 1.0) begin
+            clk       = din[3];
+            last_edge = $realtime;
         end
     end
-
-    assign dout[24] = clk;
 
     mac_sequencer sequencer (
         .clk      (clk),

@@ -18,7 +18,15 @@ Xarray row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 xs ys
 + bpx0 bpx1 bpx2 bpx3 bpy0 bpy1 bpy2 bpy3
-+ g_row g_col g_grp g_mul g_rst vref vdd vss mac_array
++ g_row g_col g_grp g_mul g_rst rref vref vdd vss mac_array
+
+* ------------------------------------------------------------ reference row line
+* Charged to vref with the row drivers and floating from the end of cycle 1,
+* so a reference cell's row switch opens into the load that a signal cell's
+* opens into: a row line with 12 DAC units shared by 4 cells, 95 fF a cell.
+XMrref rref drv vref vss sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 ad=20 as=20 pd=81 ps=81 ; native, settles rref and 16 cells in the 5 ns of cycle 1
+XCrref rref vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.45 pF, 16 cells x 95 fF less their own wire
+Cwire_rref rref vss 10f ; wire estimate
 
 * ------------------------------------------------------------ row DACs
 Xrow0  x0  x1  x2  x3  drv clear g_short row0  vdd_drv vss row_dac

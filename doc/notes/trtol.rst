@@ -10,7 +10,8 @@ whenever XSPICE devices are present, and the co-simulated sequencer and its
 bridges are such devices.
 
 Fix: ``set xtrtol=7`` in the run's start-up file restores the usual factor
-(sign-off configuration ``[spice] init`` and ``mactools/ngrun.py``). The same
-two frames then took 235 s (2,531 points) and measured the same figures.
-The solver is KLU (``.options klu``), which halved the matrix time against
-the default sparse solver on this deck.
+(sign-off configuration ``[spice] init`` and ``mactools/ngrun.py``). Two
+frames of the mac deck at tt (full scale and S = 916), run both ways on the
+same netlist, read the same codes (28 and 7) in 176 s of analysis against
+286 s. The solver is KLU (``.options klu``), which halved the matrix time
+against the default sparse solver on this deck.
