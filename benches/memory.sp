@@ -5,6 +5,7 @@ memory bench: checkerboard and its inverse through the whole array
 * The start state, word lines, write data, enables and bit checks are
 * generated into benches/memory_stimulus.inc.
 
+.include $ROOT/spice/mac_array.sp
 .include $ROOT/benches/memory_stimulus.inc
 
 .options klu

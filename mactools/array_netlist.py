@@ -10,8 +10,8 @@ the columns cancels in each group and matches between X and Y.
 """
 
 import argparse
-import sys
-from pathlib import Path
+
+from mactools import textout
 
 ROWS = 16
 BITS = 4
@@ -129,10 +129,7 @@ def main(argv=None):
     parser.add_argument("--out", default="spice/mac_array.sp")
     args = parser.parse_args(argv)
     text = netlist()
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        Path(args.out).write_text(text)
+    textout.write(text, args.out)
 
 
 if __name__ == "__main__":

@@ -9,9 +9,8 @@ gives tests its own checks in a fraction of the run time.
 """
 
 import argparse
-import sys
-from pathlib import Path
 
+from mactools import textout
 from mactools.stimulus import CYCLE, EDGE, SOURCE_OHM, Pwl, source
 
 ROWS = 16
@@ -235,10 +234,7 @@ def main(argv=None):
         text = "\n".join(deck_lines(args.rows)) + "\n"
     except ValueError as error:
         raise SystemExit(f"error: {error}")
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        Path(args.out).write_text(text)
+    textout.write(text, args.out)
 
 
 if __name__ == "__main__":

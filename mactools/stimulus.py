@@ -10,10 +10,9 @@ FIRST_FRAME + k * FRAME.
 """
 
 import argparse
-import sys
-from pathlib import Path
 
 from mactools import vectors as vector_file
+from mactools import textout
 from mactools.metrics import dot, ideal_code
 
 CYCLE = 10.0
@@ -157,11 +156,7 @@ def main(argv=None):
     else:
         lines = deck_lines(vectors, args.vectors, readout=not args.no_readout)
     text = "\n".join(lines) + "\n"
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(text)
+    textout.write(text, args.out)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,10 @@
 """One vector a line: 16 inputs then 16 weights, decimal 0..15, '#' comments."""
 
 import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
+from mactools import textout
 
 ROWS = 16
 MAX_VALUE = 15
@@ -77,10 +77,7 @@ def main(argv=None):
               "Zero, full scale, then six vectors drawn with numpy's default_rng"
               f"({args.seed}).")
     text = format_vectors(generate(args.seed), header)
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        Path(args.out).write_text(text)
+    textout.write(text, args.out)
 
 
 if __name__ == "__main__":

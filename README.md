@@ -39,19 +39,23 @@ signoff/pending with its reason.
 
 | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|
-| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at tt | `mac`, tt | met at tt |
-| energy per result | ≤ 25 pJ | 24.5 pJ | `mac`, tt | met |
-| memory pattern errors | 0 | 0 at all five corners | `memory` | met |
-| comparator offset sigma | ≤ 10 mV | 4.51 mV, 30 seeds | `offset`, tt | met |
-| comparator decision at 5 mV | ≤ 3 ns | 1.30 ns (-40 C), 0.97 ns (85 C) | `decision`, ss_cold | met |
-| standby current | ≤ 2 uA | 0.72 uA | `standby`, ff_hot | met |
-| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at tt | `wake`, tt | met at tt |
+| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB, worst over tt, ss_cold, ff_hot, sf, fs | `mac`, sign-off run | met, schematic |
+| worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, sign-off run | met, schematic |
+| energy per result | ≤ 25 pJ | 24.4 pJ | `mac`, tt, sign-off run | met, schematic |
+| memory pattern errors | 0 | 0 at all five corners | `memory` | met, schematic |
+| comparator offset sigma | ≤ 10 mV | 4.51 mV, 30 seeds | `offset`, tt, sign-off run | met, schematic |
+| comparator decision at 5 mV | ≤ 3 ns | 1.30 ns (-40 C), 0.97 ns (85 C) | `decision`, ss_cold, sign-off run | met, schematic |
+| standby current | ≤ 2 uA | 0.71 uA | `standby`, ff_hot, sign-off run | met, schematic |
+| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake`, sign-off run | met, schematic |
 | model against transistors | ≤ 1 LSB | not built | | open |
 | logic bench, reset test, flow | 0, 0, slack ≥ 0 | not built | | open |
 
-The figures at ss_cold, ff_hot, sf and fs of the code error and wake rows
-are made by the sign-off run that CI performs; the last one is quoted in the
-closing section below.
+The code error rows are judged on schematic netlists: the array's layout and
+its extracted resimulation are not built yet, and stand in signoff/pending.
+Over the five corners the codes of the eight vectors were 1, 28 or 29, 8,
+8 or 9, 7, 8, 8, 7 or 8 against D = 1, 29, 8, 8, 7, 8, 8, 7; every 1-LSB
+error is on a vector whose sum lies within 0.13 LSB of a threshold
+(S = 3600, 1023 and 884).
 
 ## Set-up
 
@@ -78,8 +82,11 @@ signoff/pending with its reason.
 
 ## Run time
 
-Each column deck is one ngspice thread. Measured on this machine with other
-runs beside it: `mac` 13 minutes at tt (8 frames, 1,450 ns), `wake` 8.4
-minutes at tt (3 frames around 10 us of sleep at a 2 ns maximum step),
-`standby` 7.5 minutes at ff_hot, `column` 4 minutes, `memory` 2.5 minutes a
-corner, `row_step` 12 seconds.
+Each deck is one ngspice thread. In the sign-off run of the commit that
+added this section (8 cores, other work beside it), each `mac` corner took
+12 to 13 minutes (8 frames, 1,450 ns), each `wake` corner 8.5 to 9 minutes
+(3 frames around 10 us of sleep at a 2 ns maximum step), `standby` 3
+minutes, `column` and `hold` 3.2 minutes, `memory` 2.8 minutes a corner and
+`row_step` 12 seconds. The whole `signoff run` took 20 minutes of wall time
+for 122 minutes of CPU, and the unit tests 7.5 minutes, so CI takes about
+30 minutes.
