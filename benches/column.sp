@@ -1,4 +1,7 @@
+column bench: gain and offset of the whole column at X and Y before the SAR
+* ============================================================================
 * column.sp   gain and offset of the whole column at X and Y before the SAR
+* ============================================================================
 .include $ROOT/spice/mac_array.sp
 .include $ROOT/spice/mac_column.sp
 .include $ROOT/benches/column_bench.inc

@@ -1,4 +1,7 @@
+decision bench: comparator decision time, energy, kickback residue, input capacitance
+* ============================================================================
 * decision.sp   comparator decision time, energy, kickback residue, input capacitance
+* ============================================================================
 
 * The main comparator sees -overdrive at the rising edges at 5 and 15 ns,
 * +overdrive at 25 ns and -overdrive at 35 ns, so out rises after the edge at

@@ -1,4 +1,7 @@
+hold bench: whole column with the vectors that hold switches across phases
+* ============================================================================
 * hold.sp   whole column with the vectors that hold switches across phases
+* ============================================================================
 .include $ROOT/spice/mac_array.sp
 .include $ROOT/spice/mac_column.sp
 .include $ROOT/benches/column_bench.inc

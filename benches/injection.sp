@@ -1,4 +1,7 @@
+injection bench: opening charge of the row and mul switches on one cell
+* ============================================================================
 * injection.sp   opening charge of the row and mul switches on one cell
+* ============================================================================
 
 * Weight-1 cells sit at several row levels and one weight-0 cell discharges
 * from 15/16 vdd, the slowest case.

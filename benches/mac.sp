@@ -1,4 +1,7 @@
+mac bench: whole column on transistors, sequencer in the loop, one code a frame
+* ============================================================================
 * mac.sp   whole column on transistors, sequencer in the loop, one code a frame
+* ============================================================================
 .include $ROOT/spice/mac_array.sp
 .include $ROOT/spice/mac_column.sp
 .include $ROOT/benches/column_bench.inc

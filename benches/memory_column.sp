@@ -1,4 +1,7 @@
+memory_column bench: write and read a pattern down one bit column
+* ============================================================================
 * memory_column.sp   write and read a pattern down one bit column
+* ============================================================================
 
 * A checkerboard is written into 16 cells that hold its inverse and read back,
 * then the inverse is written and read back. Each operation takes 5 ns: we or

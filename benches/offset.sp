@@ -1,4 +1,7 @@
+offset bench: comparator input offset from a slow differential ramp
+* ============================================================================
 * offset.sp   comparator input offset from a slow differential ramp
+* ============================================================================
 
 * The difference inp - inn ramps from -span to +span over a fixed number of
 * 10 ns cycles, so every decision sees a new value. The offset is taken

@@ -1,4 +1,6 @@
-* row_step.sp   one row DAC and its four cells, X stepped from 0 to 15 at W = 15
+row_step bench: one row DAC and its four cells, X stepped from 0 to 15 at W = 15
+* ============================================================================
+* row_step.sp   one row DAC and four cells, X from 0 to 15 at W = 15
 * ============================================================================
 * Each conversion takes 40 ns: cycle 0 clears the grounded unit, cycle 1
 * drives the groups with the row switches closed, cycle 2 shorts the row, and

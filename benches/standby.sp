@@ -1,4 +1,7 @@
+standby bench: supply current asleep with weights held, whole column
+* ============================================================================
 * standby.sp   supply current asleep with weights held, whole column
+* ============================================================================
 .include $ROOT/spice/mac_array.sp
 .include $ROOT/spice/mac_column.sp
 .include $ROOT/benches/column_bench.inc

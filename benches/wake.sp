@@ -1,4 +1,7 @@
+wake bench: first frame after sleep against a steady frame, whole column
+* ============================================================================
 * wake.sp   first frame after sleep against a steady frame, whole column
+* ============================================================================
 .include $ROOT/spice/mac_array.sp
 .include $ROOT/spice/mac_column.sp
 .include $ROOT/benches/column_bench.inc
