@@ -56,8 +56,12 @@ The table lists every finding and where it is covered.
        DAC phase.
      - critical
      - Header of at most 90 ohm at ss_cold with decoupling.
-     - bench ``power_gate``: 8.3 ohm at ss_cold; the zero-then-full-scale
-       column run comes with the corners work and stands in signoff/pending
+     - bench ``power_gate``: 8.3 ohm at ss_cold. A copy of the ``column``
+       bench (zero vector, then full scale) with two measures added read
+       vdd_drv 0.5 mV (tt) and 1.7 mV (ss_cold) below vdd at the end of the
+       DAC phase, and a 63 mV and 49 mV dip during it. That copy is not
+       committed; the row comes with the corners work and stands in
+       signoff/pending
    * - R5
      - The cell's top-plate parasitic raises the gain and the column line
        lowers it.

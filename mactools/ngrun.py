@@ -27,6 +27,9 @@ CORNERS = {
     "ff":      ("ff", 1.98,  85, "typical", "typical"),
 }
 
+# file names of the kit's resistor and capacitor parameter sets
+LEVEL = {"typical": "nom", "high": "high", "low": "low"}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+(targ|trig|from|to|at)=.*)?\s*$")
 
 
@@ -55,8 +58,8 @@ def header(corner, vdd=None, temp=None, mismatch=False, seed=1):
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {lib}/continuous/parameters_fet_{process}.spice",
-        f".include {lib}/continuous/parameters_res_nom.spice",
-        f".include {lib}/continuous/parameters_cap_nom.spice",
+        f".include {lib}/continuous/parameters_res_{LEVEL[res]}.spice",
+        f".include {lib}/continuous/parameters_cap_{LEVEL[cap]}.spice",
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {lib}/continuous/models_{part}.spice")

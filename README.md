@@ -88,5 +88,5 @@ added this section (8 cores, other work beside it), each `mac` corner took
 (3 frames around 10 us of sleep at a 2 ns maximum step), `standby` 3
 minutes, `column` and `hold` 3.2 minutes, `memory` 2.8 minutes a corner and
 `row_step` 12 seconds. The whole `signoff run` took 20 minutes of wall time
-for 122 minutes of CPU, and the unit tests 7.5 minutes, so CI takes about
-30 minutes.
+for 122 minutes of CPU, and the unit tests 7.5 minutes. `.ci/run` on a clean
+clone with an empty HOME took 1,654 s (27.6 minutes) and ended SIGNOFF OPEN.
