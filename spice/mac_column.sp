@@ -47,10 +47,12 @@ Xrow14 x56 x57 x58 x59 drv clear g_short row14 vdd_drv vss row_dac
 Xrow15 x60 x61 x62 x63 drv clear g_short row15 vdd_drv vss row_dac
 
 * ------------------------------------------------------------ phase drivers
+* drive=0.25 is enough for a booster input, the comparator clock and a
+* bottom-plate driver.
 Xph_rst   rst_ph   iso_b rst_in   vdd vdd_drv vss phase_driver drive=0.25
-Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5
+Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5 ; 16 clear devices and 60 fF of wire
 Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver drive=0.25
-Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver drive=1
+Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver drive=1 ; 500 fF of row-driver enables
 Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver drive=0.25
 Xph_mul   mul_ph   iso_b mul_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_col   col_ph   iso_b col_in   vdd vdd_drv vss phase_driver drive=0.25
@@ -69,12 +71,12 @@ Cwire_clear clear vss 60f ; wire estimate, 16 row DACs
 Cwire_cmp_clk_l cmp_clk_l vss 5f ; wire estimate
 
 * ------------------------------------------------------------ boosted gate lines
-Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=4
-Xbst_row   row_in   g_row   vdd_drv vss booster units=19
-Xbst_short short_in g_short vdd_drv vss booster units=23
-Xbst_mul   mul_in   g_mul   vdd_drv vss booster units=19
-Xbst_col   col_in   g_col   vdd_drv vss booster units=19
-Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=19
+Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=4  ; 7 resets and wire, about 30 fF
+Xbst_row   row_in   g_row   vdd_drv vss booster units=19 ; 80 row switches and wire, about 150 fF
+Xbst_short short_in g_short vdd_drv vss booster units=23 ; 64 short switches and 60 fF of wire
+Xbst_mul   mul_in   g_mul   vdd_drv vss booster units=19 ; 64 wider mul devices and wire, about 150 fF
+Xbst_col   col_in   g_col   vdd_drv vss booster units=19 ; 80 column switches and wire, about 150 fF
+Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=19 ; 80 regroup switches and wire, about 150 fF
 Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
 
 * ------------------------------------------------------------ SAR bottom plates
