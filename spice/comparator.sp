@@ -32,13 +32,13 @@ Xpre_tail  tail    clk vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=
 * ------------------------------------------------------------ set-reset latch
 * out = nand(set_b, out_b), out_b = nand(reset_b, out)
 Xset_p        out         set_b   vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; drives the 15 fF bridge input and wire
-Xset_loop_p   out         out_b   vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xset_loop_n   out         out_b   stack_set   vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xset_n        stack_set   set_b   vss         vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xreset_p      out_b       reset_b vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xreset_loop_p out_b       out     vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xreset_loop_n out_b       out     stack_reset vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xreset_n      stack_reset reset_b vss         vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xset_loop_p   out         out_b   vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the set PMOS
+Xset_loop_n   out         out_b   stack_set   vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; lower NMOS driven by out_b, trip point independent of the last decision
+Xset_n        stack_set   set_b   vss         vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the loop NMOS
+Xreset_p      out_b       reset_b vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the set PMOS
+Xreset_loop_p out_b       out     vdd_drv     vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the set PMOS
+Xreset_loop_n out_b       out     stack_reset vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the set side
+Xreset_n      stack_reset reset_b vss         vss     sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the set side
 
 * ------------------------------------------------------------ wire estimates
 Cwire_tail    tail    vss 1f   ; wire estimate

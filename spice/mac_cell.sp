@@ -16,7 +16,7 @@ XMax_q  bl  wl q   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMax_qb blb wl qb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, reads 100 uA at ss_cold
 
 * ------------------------------------------------------------ unit capacitor
-XC top bp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XC top bp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; project unit, 26.6 fF at tt
 Cwire_top top vss 1.5f ; wire estimate
 
 * ------------------------------------------------------------ switches
