@@ -36,6 +36,7 @@ $(SEQ_VVP): rtl/mac_sequencer.sv rtl/mac_sequencer_cosim.sv
 # ------------------------------------------------------------ generated sources
 generated:
 	$(PYTHON) -m mactools.vectors --seed 7 --out vectors/seed7.txt
+	$(PYTHON) -m mactools.vectors --sweep --seed 11 --out tests/cases/code_sweep.txt
 	$(PYTHON) -m mactools.stimulus vectors/seed7.txt --out benches/mac_stimulus.inc
 	$(PYTHON) -m mactools.stimulus tests/cases/hold_eights.txt --out benches/hold_stimulus.inc
 	$(PYTHON) -m mactools.stimulus tests/cases/wake_mid.txt --hold --out benches/wake_stimulus.inc
@@ -62,10 +63,16 @@ pytest: setup rtl
 
 signoff: setup rtl
 	@test -n "$(filter-out $(LOCKED),$(CONFIGS))" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+	@start=$$(date +%s); \
+	for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
-	done
+	done; \
+	times > $(BUILD)/signoff.times; \
+	awk -v wall=$$(( $$(date +%s) - start )) 'NR == 2 { \
+	    split($$1, user, /[ms]/); split($$2, sys, /[ms]/); \
+	    cpu = user[1] * 60 + user[2] + sys[1] * 60 + sys[2]; \
+	    printf "sign-off run: %d s of wall time, %.1f CPU minutes\n", wall, cpu / 60 }' $(BUILD)/signoff.times
 
 clean:
 	rm -rf $(BUILD)

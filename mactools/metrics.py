@@ -19,18 +19,12 @@ def ideal_code(total):
 
 
 def code_error(code, total):
-    """Distance in LSB from the ideal code; a sum on a threshold accepts both neighbours."""
+    """Distance in LSB from D = floor(S / 128) + 1, ties included."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise TypeError(f"code {code!r} is not an integer")
     if not 0 <= code <= FULL_CODE:
         raise ValueError(f"code {code} is outside 0..{FULL_CODE}")
-    high = ideal_code(total)
-    low = high - 1 if total % STEP == 0 else high
-    if code > high:
-        return code - high
-    if code < low:
-        return low - code
-    return 0
+    return abs(code - ideal_code(total))
 
 
 def worst_error(codes, vectors):

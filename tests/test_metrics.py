@@ -28,13 +28,15 @@ def test_factor_of_two_is_caught():
     assert code_error(29, 1800) == 14
 
 
-def test_tie_accepts_both_neighbours():
-    assert code_error(0, 0) == 0
+def test_tie_counts_from_the_ideal_code_alone():
     assert code_error(1, 0) == 0
+    assert code_error(0, 0) == 1
     assert code_error(2, 0) == 1
-    assert code_error(15, 1920) == 0
     assert code_error(16, 1920) == 0
-    assert code_error(14, 1920) == 1
+    assert code_error(15, 1920) == 1
+    assert code_error(14, 1920) == 2
+    assert code_error(17, 1920) == 1
+    assert code_error(15, 1919) == 0
     assert code_error(15, 1921) == 1
 
 

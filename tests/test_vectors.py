@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from mactools import vectors
@@ -63,3 +64,24 @@ def test_missing_file_fails(tmp_path):
 def test_cases_are_well_formed():
     for path in sorted((ROOT / "tests" / "cases").glob("*.txt")):
         assert vectors.load(path)
+
+
+def test_committed_sweep_is_the_generator_output():
+    text = vectors.format_vectors(vectors.sweep(seed=11), ())
+    committed = (ROOT / "tests" / "cases" / "code_sweep.txt").read_text()
+    body = [line for line in committed.splitlines() if not line.startswith("#")]
+    assert body == [line for line in text.splitlines() if not line.startswith("#")]
+
+
+def test_sweep_sums_sit_in_the_middle_of_their_codes():
+    for code, (inputs, weights) in zip(vectors.SWEEP_CODES, vectors.sweep(seed=11)):
+        total = sum(x * w for x, w in zip(inputs, weights))
+        assert total // vectors.STEP + 1 == code
+        assert abs(total - (vectors.STEP * (code - 1) + vectors.STEP // 2)) <= vectors.STEP // 4
+
+
+def test_closest_weights_hits_the_target_or_says_none():
+    inputs = [13, 14] + [15] * 14
+    weights = vectors.closest_weights(np.array(inputs), [13] * 16, 3008)
+    assert sum(x * w for x, w in zip(inputs, weights)) == 3008
+    assert vectors.closest_weights(np.array([15] * 16), [15] * 16, 3520) is None
