@@ -25,6 +25,13 @@ CORNERS = {
     "fs":      ("fs", 1.62, -40, "typical", "typical"),
     "ss":      ("ss", 1.62, -40, "typical", "typical"),
     "ff":      ("ff", 1.98,  85, "typical", "typical"),
+    # crossings of the specification's ranges, run outside sign-off
+    "ss_hot":         ("ss", 1.62,  85, "high", "high"),
+    "ss_cold_hv":     ("ss", 1.98, -40, "high", "high"),
+    "ff_hot_lv":      ("ff", 1.62,  85, "low",  "low"),
+    "ff_cold_lv":     ("ff", 1.62, -40, "low",  "low"),
+    "ss_cold_rc_low": ("ss", 1.62, -40, "low",  "low"),
+    "ff_hot_rc_high": ("ff", 1.98,  85, "high", "high"),
 }
 
 # file names of the kit's resistor and capacitor parameter sets

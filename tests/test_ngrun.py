@@ -54,3 +54,14 @@ def test_deck_without_title_fails(tmp_path):
     deck.write_text(".param a=1\n.end\n")
     with pytest.raises(SystemExit):
         ngrun.compose(deck, "tt")
+
+
+def test_crossing_takes_its_own_supply_and_passives():
+    lines = ngrun.header("ff_hot_lv")
+    assert ".param vdd=1.62" in lines
+    assert ".temp 85" in lines
+    assert any("parameters_fet_ff" in line for line in lines)
+    assert any("res_low__cap_low" in line for line in lines)
+    lines = ngrun.header("ss_cold_rc_low")
+    assert any("parameters_fet_ss" in line for line in lines)
+    assert any("res_low__cap_low" in line for line in lines)
