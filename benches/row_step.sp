@@ -2,10 +2,10 @@ row_step bench: one row DAC and its four cells, X stepped from 0 to 15 at W = 15
 * ============================================================================
 * row_step.sp   one row DAC and four cells, X from 0 to 15 at W = 15
 * ============================================================================
-* Each conversion takes 40 ns: cycle 0 clears the grounded unit, cycle 1
-* drives the groups with the row switches closed, cycle 2 shorts the row, and
-* the row switches open at its falling edge. The cells' top plates are read
-* 4 ns later. Phases come from PWL sources behind 2 kohm into real phase
+* Each conversion takes 40 ns: cycle 0 clears the grounded unit and drives
+* the groups with the row switches closed, the short closes with cycle 1, and
+* the row switches open at the falling edge of cycle 2. The cells' top plates
+* are read 4 ns later. Phases come from PWL sources behind 2 kohm into real phase
 * drivers and boosters, as the sequencer's bridges feed them in the column.
 * The boosted lines carry the gates of the other 15 rows as plain capacitors.
 
@@ -21,9 +21,9 @@ Viso iso_b 0 {vdd}
 * A phase high from t_on to t_off in every period, 16 periods from 20 ns.
 .param t0=20n
 Vclear_s clear_s 0 pulse(0 {vdd} {t0} {edge} {edge} {5n-edge} {period})
-Vrow_s   row_s   0 pulse(0 {vdd} {t0+10n} {edge} {edge} {15n-edge} {period})
-Vdrv_s   drv_s   0 pulse(0 {vdd} {t0+10n} {edge} {edge} {5n-edge} {period})
-Vshort_s short_s 0 pulse(0 {vdd} {t0+20n} {edge} {edge} {15n-edge} {period})
+Vrow_s   row_s   0 pulse(0 {vdd} {t0} {edge} {edge} {25n-edge} {period})
+Vdrv_s   drv_s   0 pulse(0 {vdd} {t0} {edge} {edge} {5n-edge} {period})
+Vshort_s short_s 0 pulse(0 {vdd} {t0+10n} {edge} {edge} {25n-edge} {period})
 Rclear clear_s clear_ph 2k
 Rrow   row_s   row_ph   2k
 Rdrv   drv_s   drv_ph   2k

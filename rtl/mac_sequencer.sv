@@ -80,9 +80,9 @@ module mac_sequencer (
     always_comb begin
         opens         = '0;
         opens[RST]    = next_cycle == 4'd0;
-        opens[ROW]    = next_cycle == 4'd1;
-        opens[DRV]    = next_cycle == 4'd1;
-        opens[SHORT]  = next_cycle == 4'd2;
+        opens[ROW]    = next_cycle == 4'd0;
+        opens[DRV]    = next_cycle == 4'd0;
+        opens[SHORT]  = next_cycle == 4'd1;
         opens[MUL]    = next_cycle == 4'd3;
         opens[COL]    = next_cycle == 4'd4;
         opens[GRP]    = next_cycle == 4'd5;
@@ -91,7 +91,7 @@ module mac_sequencer (
         closes        = '0;
         closes[RST]   = cycle == 4'd0;
         closes[ROW]   = cycle == 4'd2;
-        closes[DRV]   = cycle == 4'd1;
+        closes[DRV]   = cycle == 4'd0;
         closes[SHORT] = cycle == 4'd3;
         closes[MUL]   = cycle == 4'd3;
         closes[COL]   = cycle == 4'd4;
