@@ -103,7 +103,8 @@ def compose(deck, corner, vdd=None, temp=None, mismatch=False, seed=1, extra=(),
     body = [line.replace("$ROOT", str(ROOT)) for line in text[1:]]
     lines = [text[0]]
     lines += header(corner, vdd, temp, mismatch, seed)
-    lines += [f".include {path}" for path in blocks if path.name not in included]
+    replaced = {Path(old).name for old in (swap or {})}
+    lines += [f".include {path}" for path in blocks if path.name not in included | replaced]
     lines += list(extra)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()

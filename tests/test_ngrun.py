@@ -65,3 +65,13 @@ def test_crossing_takes_its_own_supply_and_passives():
     lines = ngrun.header("ss_cold_rc_low")
     assert any("parameters_fet_ss" in line for line in lines)
     assert any("res_low__cap_low" in line for line in lines)
+
+
+def test_swapped_block_is_not_included_again(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* title\n.include $ROOT/spice/mac_array.sp\n.end\n")
+    text = ngrun.compose(deck, "tt", swap={"spice/mac_array.sp": str(tmp_path / "extracted.spice")})
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert any(line.endswith("extracted.spice") for line in includes)
+    assert not any(line.endswith("spice/mac_array.sp") for line in includes)
+    assert any(line.endswith("spice/mac_cell.sp") for line in includes)
