@@ -82,5 +82,5 @@ Crdata3 rdata3 0 5f ; next stage input
 * ------------------------------------------------------------ readout of code and done
 Aread [d_code4 d_code3 d_code2 d_code1 d_code0 d_done] [c4 c3 c2 c1 c0 done] bridge_read
 Bcode code 0 V = 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)
-.meas tran frame_start when v(rst_ph)={vdd/2} rise=1
+.meas tran frame_start when v(drv_ph)={vdd/2} rise=1
 .meas tran frame_start_ns param='frame_start * 1e9'

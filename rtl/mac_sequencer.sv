@@ -79,7 +79,7 @@ module mac_sequencer (
 
     always_comb begin
         opens         = '0;
-        opens[RST]    = next_cycle == 4'd0;
+        opens[RST]    = next_cycle == 4'd1;
         opens[ROW]    = next_cycle == 4'd0;
         opens[DRV]    = next_cycle == 4'd0;
         opens[SHORT]  = next_cycle == 4'd1;
@@ -89,7 +89,7 @@ module mac_sequencer (
         opens[CMP]    = next_cycle >= 4'd6 && next_cycle <= 4'd10;
 
         closes        = '0;
-        closes[RST]   = cycle == 4'd0;
+        closes[RST]   = cycle == 4'd1;
         closes[ROW]   = cycle == 4'd2;
         closes[DRV]   = cycle == 4'd0;
         closes[SHORT] = cycle == 4'd3;

@@ -48,9 +48,11 @@ Xrow15 x60 x61 x62 x63 drv clear g_short row15 vdd_drv vss row_dac
 
 * ------------------------------------------------------------ phase drivers
 * drive=0.25 is enough for a booster input, the comparator clock and a
-* bottom-plate driver.
+* bottom-plate driver. The grounded units clear with the row drivers in cycle
+* 0, and the resets of X, Y and the column lines follow in cycle 1, so that
+* the fall of drv never meets a reset that is still closed.
 Xph_rst   rst_ph   iso_b rst_in   vdd vdd_drv vss phase_driver drive=0.25
-Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5 ; 16 clear devices and 60 fF of wire
+Xph_clear drv_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5 ; 16 clear devices and 60 fF of wire
 Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver drive=1 ; 500 fF of row-driver enables
 Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver drive=0.25
