@@ -29,7 +29,6 @@ REFERENCE_DUMMY_ROW = 8
 # the line, so the line tracks the cells' own junction parasitic
 BALANCE_WIDTH = 112.0
 BALANCE_FINGERS = 4
-LINE_WIRE_FF = {"col": 10, "x": 30, "gate": 20, "bp_per_unit": 4, "row": 5, "bit": 20}
 
 
 def check_groups():
@@ -91,7 +90,7 @@ def netlist():
         out.append(f"Xr{row}ref rref colr {grp} {bp} vdd vdd vss "
                    f"g_row g_col g_grp vss vdd vss mac_cell")
 
-    out += ["", "* " + "-" * 30 + " column lines: reset to vref, balance load, wire"]
+    out += ["", "* " + "-" * 30 + " column lines: reset to vref, balance load"]
     for line in [f"col{m}" for m in range(BITS)] + ["colr"]:
         out.append(f"XMrst_{line} {line} g_rst vref vss sky130_fd_pr__nfet_g5v0d10v5 {five_volt(0.6)}"
                    f" ; reset to vref in cycle 0")
@@ -99,27 +98,11 @@ def netlist():
             width = BALANCE_WIDTH / BALANCE_FINGERS
             out.append(f"XMbal_{line}_{finger} {line} vss vss vss sky130_fd_pr__nfet_g5v0d10v5 "
                        f"{five_volt(width)} ; balance load, sets the column gain to 1")
-        out.append(f"Cwire_{line} {line} vss {LINE_WIRE_FF['col']}f ; wire estimate")
 
     out += ["", "* " + "-" * 30 + " X and Y: reset to vref in cycle 0"]
     for node in ("xs", "ys"):
         out.append(f"XMrst_{node} {node} g_rst vref vss sky130_fd_pr__nfet_g5v0d10v5 {five_volt(0.6)}"
                    f" ; reset to vref in cycle 0, same on both sides")
-        out.append(f"Cwire_{node} {node} vss {LINE_WIRE_FF['x']}f ; wire estimate")
-
-    out += ["", "* " + "-" * 30 + " wire estimates of the driven lines"]
-    for line in ("g_row", "g_col", "g_grp", "g_mul", "g_rst"):
-        out.append(f"Cwire_{line} {line} vss {LINE_WIRE_FF['gate']}f ; wire estimate")
-    for row in range(ROWS):
-        out.append(f"Cwire_row{row} row{row} vss {LINE_WIRE_FF['row']}f ; wire estimate")
-    for bit in range(BITS):
-        for line in (f"bl{bit}", f"blb{bit}"):
-            out.append(f"Cwire_{line} {line} vss {LINE_WIRE_FF['bit']}f ; wire estimate, 16 cells")
-    for k in range(BITS):
-        units = 2 ** k
-        for side in ("x", "y"):
-            out.append(f"Cwire_bp{side}{k} bp{side}{k} vss {LINE_WIRE_FF['bp_per_unit'] * units}f"
-                       f" ; wire and bottom-plate estimate")
     out += ["", ".ends mac_array", ""]
     return "\n".join(out)
 

@@ -1,9 +1,9 @@
 * ============================================================================
 * mac_cell.sp   weight bit with unit capacitor and switches
 * ============================================================================
-* The top plate carries 3.4 fF of parasitic at tt (weight 1). A weight-0 cell
-* adds 1.6 fF more, because its discharge device is on and joins the mid node
-* to the top plate.
+* The top plate's own devices add about 1.9 fF at tt (weight 1), and its wiring
+* comes from the extracted array. A weight-0 cell adds 1.6 fF more, because its
+* discharge device is on and joins the mid node to the top plate.
 
 .subckt mac_cell row col grp bp wl bl blb g_row g_col g_grp g_mul vdd vss
 
@@ -17,7 +17,6 @@ XMax_qb blb wl qb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * ------------------------------------------------------------ unit capacitor
 XC top bp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; project unit, 26.6 fF at tt
-Cwire_top top vss 1.5f ; wire estimate
 
 * ------------------------------------------------------------ switches
 XMrow top g_row row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 ; project switch size, 20 kohm at 15/16 vdd at ss_cold
