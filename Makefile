@@ -12,10 +12,13 @@ BUILD   := build
 
 RUN      = $(PYTHON) -m mactools.ngrun --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 SEQ_VVP  = $(BUILD)/rtl/mac_sequencer.vvp
+LAYOUT   = $(BUILD)/layout/mac_array.gds
+EXTRACTED = $(BUILD)/extracted/mac_array.spice
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  = $(wildcard signoff/*.toml)
 LOCKED   = $(filter %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl mac wake test pytest signoff generated clean
+.PHONY: all setup rtl mac wake layout extract test pytest signoff generated clean
 
 all: rtl
 
@@ -53,6 +56,26 @@ mac: setup rtl
 
 wake: setup rtl
 	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)
+
+# ------------------------------------------------------------ layout and extraction
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/mac_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mac_array.tcl
+	test -s $@
+
+# ngrun includes every block of spice/ that a deck does not, and ngspice keeps
+# the first of two definitions, so the run stops if the schematic array would
+# still come first.
+extract: setup rtl $(LAYOUT)
+	signoff extract signoff/mac_array.toml mac_array
+	$(PYTHON) -m mactools.extracted $(EXTRACTED)
+	$(PYTHON) -c "import sys; from mactools import ngrun; \
+	    deck = ngrun.compose('benches/mac.sp', 'tt', swap={'spice/mac_array.sp': '$(EXTRACTED)'}); \
+	    sys.exit('ngrun would simulate spice/mac_array.sp, not the extracted array' if 'spice/mac_array.sp' in deck else 0)"
+	$(PYTHON) -m mactools.ngrun benches/mac.sp --corner tt --dir $(BUILD)/extract/mac \
+	    --swap spice/mac_array.sp=$(EXTRACTED)
+	$(PYTHON) -m mactools.mac_report vectors/seed7.txt --log $(BUILD)/extract/mac/run.log --table
 
 # ------------------------------------------------------------ tests and sign-off
 test: pytest signoff

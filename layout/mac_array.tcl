@@ -35,7 +35,11 @@ set S {0 0.30 1 0.70 2 1.10 3 1.50 4 1.88 5 2.30 6 2.70 7 3.10 10 5.10 11 5.50 1
 set BIT_TRACKS {col 0 bl 1 vss 2 bp 3 blb 6 xs 10 vref 11 ys 12}
 set REF_TRACKS {col 0 bl 1 vss 2 bpy0 3 rref 4 bpy1 5 bpy2 6 bpy3 7 xs 10 vref 11 ys 12}
 # row tracks on metal1, y inside the cell
-set T {vss 0 g_mul 0.4 g_grp 0.8 g_row 1.2 g_col 1.6 row 3.4 wl 4.2 vss2 4.6}
+set T {vss 0 row 3.4 wl 4.2 vss2 4.6}
+# Mirrored rows share one set of 5 V gate lines in the channel between them,
+# y from the shared edge, positive into the unmirrored row.
+set CHANNEL {g_col 1.58 g_row 0.55 g_grp -0.55 g_mul -1.58}
+set GATE_X {g_col 0.695 g_row 1.485 g_grp 2.875 g_mul 6.02}
 
 foreach width [list $W_MUL $W_TW5] {
     if {$width > 2.0} { error "the cell takes a mul device of at most 2.0 um" }
@@ -105,12 +109,11 @@ proc ntap {x y} {
 proc top_landing {ybus} {
     global yLand
     rect m4 3.3 5.2 3.7 [expr {$yLand + 0.16}]
-    rect m4 3.3 [expr {$yLand - 0.16}] 4.78 [expr {$yLand + 0.16}]
-    rect m3 4.31 [expr {$yLand - 0.21}] 4.91 [expr {$yLand + 0.21}]
-    via3 4.61 $yLand
-    via2 4.61 $yLand
-    vm2 4.61 $ybus $yLand
-    via1 4.61 $ybus
+    rect m3 3.2 [expr {$yLand - 0.21}] 3.8 [expr {$yLand + 0.21}]
+    via3 3.5 $yLand
+    via2 3.5 $yLand
+    vm2 3.5 $ybus $yLand
+    via1 3.5 $ybus
 }
 
 proc device {name dev params} {
@@ -180,6 +183,7 @@ set yP1  3.8                ;# pads of col, grp and rref
 set yP2  5.0                ;# pads of bl and blb
 set yLand 7.3               ;# top-plate landing above the unit
 set yTab 1.5                ;# bottom-plate vias in the tab below the unit
+set yv2 [dict get $T vss2]
 
 # 5 V switches: col|top|row pair, grp, twin copy of mul, mul
 place dev_sw  0.695 [expr {$yH + $W_SW / 2}]
@@ -210,19 +214,13 @@ top_landing $yTB
 # bottom-plate tab below the unit, for the vias that vias under the MIM forbid
 rect m3 0.9 1.3 3.3 1.81
 
-# 5 V gates to their lines below the switches
-foreach {x line} {0.695 g_col 1.485 g_row 2.875 g_grp 6.02 g_mul} {
-    set y [dict get $T $line]
-    gate $x $y $yH $L_SW
-    pcon $x $y v
-}
-foreach {x line} {0.695 g_col 1.485 g_row 2.875 g_grp} { mcon $x [dict get $T $line] }
-gate 4.35 0.3 $yH $L_SW
-pcon 4.35 0.3 v
-vli 4.35 -0.085 0.3
-vli 3.955 -0.085 [expr {$yH + 0.3}]
-vli 6.415 -0.085 [expr {$yH + 0.3}]
-foreach x {4.35 3.955 6.415} { mcon $x 0 }
+# 5 V gates down to the shared edge, where the mirrored row's gates meet them;
+# narrow poly below the gate ends keeps the gate lines light
+foreach x [concat [dict values $GATE_X] 4.35] { gate $x 0 [expr {$yH - 0.1}] }
+pcon 4.35 0 v
+
+# 5 V sources up to vss2; the mul source carries every discharge
+foreach x {3.955 6.415} { vli $x [expr {$yH + 0.1}] [expr {$yv2 + 0.085}] }
 
 # switch terminals up to the top bus and the pads
 set yA [expr {$yH + $W_SW - 0.3}]
@@ -248,6 +246,8 @@ pcon 4.08 4.85 v
 rect li 3.995 4.685 4.39 5.015
 vli 4.305 4.515 [expr {$yD + 0.3}]
 vli 6.065 4.515 [expr {$yD + 0.3}]
+rect li 3.87 4.515 4.39 4.685
+rect li 5.98 4.515 6.5 4.685
 mcon 4.305 4.6
 mcon 6.065 4.6
 
@@ -276,7 +276,6 @@ via1 0.70 $yP2
 vli 3.74 [expr {$yP2 - 0.085}] [expr {$yD + 0.3}]
 
 # pull-down sources
-set yv2 [dict get $T vss2]
 foreach x {1.74 2.30} { vli $x [expr {$yv2 - 0.085}] [expr {$yD + 0.3}]; mcon $x $yv2 }
 
 # q and qb between the n and p devices
@@ -303,7 +302,6 @@ hm1 $y2 2.59 5.55 0.115
 foreach x {1.74 2.30} { vli $x [expr {$yF + 0.1}] [expr {$PY + 0.085}]; mcon $x $PY }
 rect nwell 0 6.99 $PX [expr {$PY + 0.5}]
 ntap 3.4 $PY
-ptap 0.9 0
 ptap 1.2 $yv2
 save mac_cell
 
@@ -315,8 +313,8 @@ place mim [expr {2.15 - $MIM_DX}] 3.75
 top_landing $yv2
 rect m3 0.9 1.3 3.3 1.81
 via2 1.10 $yTab
-vm2 1.10 0 $yTab
-via1 1.10 0
+vm2 1.10 $yTab $yv2
+via1 1.10 $yv2
 save mim_dummy
 
 # ---------------------------------------------------------------- array
@@ -349,9 +347,7 @@ foreach column $COLUMNS {
             rect li 0.215 [expr {$ywl - 0.085}] 3.465 [expr {$ywl + 0.085}]
             vli 0.30 [expr {$ywl - 0.085}] $yP2
             vli 3.74 [expr {$yv2 - 0.085}] $yP2
-            mcon 3.74 $yv2
-            vli 6.02 -0.085 0.4
-            mcon 6.02 0
+            rect li 3.655 4.515 3.87 4.685
             if {$group >= 0} {
                 via1 [dict get $S 12] $yP1
                 via2 [dict get $S [dict get $REF_TRACKS bpy$group]] $yTab
@@ -366,7 +362,6 @@ foreach column $COLUMNS {
             mcon 3.74 $yP2
             hm1 $yP2 2.52 3.885 0.13
             via1 [dict get $S 6] $yP2
-            mcon 6.02 [dict get $T g_mul]
             if {$group == $column} {
                 via1 [dict get $S 10] $yP1
                 via2 [dict get $S 3] $yTab
@@ -388,15 +383,46 @@ for {set row -1} {$row <= $ROWS} {incr row} {
     }
 }
 
-# row tracks, metal1; gate lines and supplies run on to the left straps
-set XS [expr {$XL - 4.2}]
+# gate channels on every even row edge: gate contacts, and an li strip of
+# vss for the substrate taps and the gates tied to vss (no current flows in
+# it); the reference column ties its mul gates to it
+# straps from the array's left edge: supplies outside the ring, gate lines
+# inside its left column, clear of the dummy units' vias at 1.10 and 3.50
+set STRAPS {vss -0.7 vdd -1.3 g_row 5.2 g_col 4.4 g_grp 2.7 g_mul 1.9}
+set XS [expr {$XL - 1.6}]
+set XE [expr {5 * $PX}]
+for {set edge 0} {$edge <= $ROWS} {incr edge 2} {
+    set column_index 0
+    foreach column $COLUMNS {
+        frame [expr {$column_index * $PX}] [expr {$edge * $PY}] 0
+        foreach {line x} $GATE_X {
+            gate $x -1.9 1.9
+            set y [expr {$column eq "ref" && $line eq "g_mul" ? 0 : [dict get $CHANNEL $line]}]
+            pcon $x $y v
+            if {$y != 0} { mcon $x $y }
+        }
+        square 2.18 0 0.085; paint psc
+        rect psd 1.975 -0.125 2.385 0.125
+        incr column_index
+    }
+    frame 0 [expr {$edge * $PY}] 0
+    set xv [expr {$XL + [dict get $STRAPS vss]}]
+    hli 0 [expr {$xv - 0.2}] $XE
+    mcon $xv 0
+    via1 $xv 0
+    foreach {line y} $CHANNEL {
+        set xs [expr {$XL + [dict get $STRAPS $line] - 0.2}]
+        hm1 $y $xs $XE 0.07
+        via1 [expr {$XL + [dict get $STRAPS $line]}] $y
+    }
+}
+
+# row tracks, metal1
 for {set row -1} {$row <= $ROWS} {incr row} {
     frame 0 [expr {$row * $PY}] [flipped $row]
-    hm1 0 $XS $XR 0.12
-    hm1 $yv2 $XS $XR
+    hm1 $yv2 $XS $XR 0.115
     if {$row < 0 || $row >= $ROWS} continue
     hm1 $PY $XS $XR 0.12
-    foreach line {g_mul g_grp g_row g_col} { hm1 [dict get $T $line] $XS $XR }
     foreach line {row wl} {
         set y [dict get $T $line]
         hm1 $y [expr {$XL - 0.4}] $XR
@@ -405,22 +431,30 @@ for {set row -1} {$row <= $ROWS} {incr row} {
 }
 
 # left straps, metal2
-set STRAPS {vss -0.7 vdd -1.3 g_col -1.9 g_row -2.5 g_grp -3.1 g_mul -3.7}
 frame 0 0 0
-foreach {net dx} $STRAPS { vm2 [expr {$XL + $dx}] [expr {$YB - 0.3}] [expr {$YT + 0.3}] 0.2 }
+# Gate-line straps are narrow and 1 um apart, because their coupling adds to
+# the boosted lines' load.
+foreach {net dx} $STRAPS {
+    if {[string match g_* $net]} {
+        vm2 [expr {$XL + $dx}] -1.8 [expr {$ROWS * $PY + 1.8}] 0.1
+    } else {
+        vm2 [expr {$XL + $dx}] [expr {$YB - 0.3}] [expr {$YT + 0.3}] 0.2
+    }
+}
 for {set row -1} {$row <= $ROWS} {incr row} {
     frame 0 [expr {$row * $PY}] [flipped $row]
-    set vx [expr {$XL + [dict get $STRAPS vss]}]
-    via1 $vx 0
-    via1 $vx $yv2
+    via1 [expr {$XL + [dict get $STRAPS vss]}] $yv2
     if {$row < 0 || $row >= $ROWS} continue
     via1 [expr {$XL + [dict get $STRAPS vdd]}] $PY
-    foreach line {g_col g_row g_grp g_mul} { via1 [expr {$XL + [dict get $STRAPS $line]}] [dict get $T $line] }
 }
 frame 0 0 0
 foreach {net dx} $STRAPS {
     set x [expr {$XL + $dx}]
-    label_on $net m2 [expr {$x - 0.2}] [expr {$YB - 0.3}] [expr {$x + 0.2}] [expr {$YB + 0.1}]
+    if {[string match g_* $net]} {
+        label_on $net m2 [expr {$x - 0.1}] -1.8 [expr {$x + 0.1}] -1.4
+    } else {
+        label_on $net m2 [expr {$x - 0.2}] [expr {$YB - 0.3}] [expr {$x + 0.2}] [expr {$YB + 0.1}]
+    }
 }
 
 # column tracks, metal2, symmetric about the array centre except X and Y
