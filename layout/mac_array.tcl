@@ -388,7 +388,7 @@ for {set row -1} {$row <= $ROWS} {incr row} {
 # it); the reference column ties its mul gates to it
 # straps from the array's left edge: supplies outside the ring, gate lines
 # inside its left column, clear of the dummy units' vias at 1.10 and 3.50
-set STRAPS {vss -0.7 vdd -1.3 g_row 5.2 g_col 4.4 g_grp 2.7 g_mul 1.9}
+set STRAPS {vss -0.7 vdd -1.3 g_row 4.4 g_col 2.7 g_grp 1.9 g_mul 0.3}
 set XS [expr {$XL - 1.6}]
 set XE [expr {5 * $PX}]
 for {set edge 0} {$edge <= $ROWS} {incr edge 2} {
@@ -489,10 +489,20 @@ foreach column $COLUMNS {
     incr column_index
 }
 
+# Dummy tracks on vss in the ring stand where a neighbouring column's Y stub
+# and column line would be, so that col0 and the last Y stub see the same
+# neighbours as the others.
+frame [expr {-$PX}] 0 0
+vm2 [dict get $S 12] [expr {$YB - 1.0}] $YT
+via1 [dict get $S 12] [expr {$ROWS * $PY / 2 + $yv2}]
+frame [expr {5 * $PX}] 0 0
+vm2 [dict get $S 0] [expr {$YB - 0.4}] $YT
+via1 [dict get $S 0] [expr {$ROWS * $PY / 2 + $yv2}]
+
 # ---------------------------------------------------------------- X, Y and vref trunks
 # X runs above the array and Y below it as its mirror image about the array
 # centre, on metal3, each with the same stubs, crossings and reset device.
-set xa [expr {[dict get $S 10] - 0.3}]
+set xa -0.5                ;# past col0, so every column line crosses the trunks alike
 set xb [expr {4 * $PX + [dict get $S 12] + 0.3}]
 set yX [expr {$YT + 0.8}]
 set yV [expr {$YT + 1.8}]
@@ -504,7 +514,7 @@ proc trunk_side {net slot flip} {
     global xa xb yX yV yG xG MIRROR PX S W_RST L_SW
     frame 0 [expr {$flip ? $MIRROR : 0}] $flip
     hm3 $yX $xa [expr {$xb + 0.8}]
-    hm3 $yV 1.2 [expr {$xb + 1.6}]
+    hm3 $yV $xa [expr {$xb + 1.6}]
     for {set c 0} {$c < 5} {incr c} {
         set x0 [expr {$c * $PX}]
         via2 [expr {$x0 + [dict get $S $slot]}] $yX
