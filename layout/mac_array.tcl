@@ -26,7 +26,6 @@ set PX 6.72             ;# cell pitch along a row
 set PY 7.83             ;# cell pitch along a column
 set ROWS 16
 set GROUP_ROWS {3 {1 14 2 13 5 10 6 9} 2 {3 12 4 11} 1 {0 15} 0 {7}}
-set REF_DUMMY_ROW 8
 # left to right: bit columns 0 and 1, reference, bit columns 2 and 3
 set COLUMNS {0 1 ref 2 3}
 
@@ -476,15 +475,13 @@ foreach column $COLUMNS {
     if {$column eq "ref"} {
         # bl of the reference cells is vdd: tie its track to every vdd rail
         for {set row 0} {$row < $ROWS} {incr row 2} { via1 [dict get $S 1] [expr {($row + 1) * $PY}] }
-        foreach {net slot} {rref 4 bpy0 3 bpy1 5 bpy2 6 bpy3 7} {
-            set x [dict get $S $slot]
-            label_on $net m2 [expr {$x - 0.1}] [expr {$YB - $EXT}] [expr {$x + 0.1}] [expr {$YB - $EXT + 0.4}]
-        }
+        set ports {rref rref bpy0 bpy0 bpy1 bpy1 bpy2 bpy2 bpy3 bpy3}
     } else {
-        foreach {net slot} [list bl$column 1 blb$column 6 bpx$column 3] {
-            set x [dict get $S $slot]
-            label_on $net m2 [expr {$x - 0.1}] [expr {$YB - $EXT}] [expr {$x + 0.1}] [expr {$YB - $EXT + 0.4}]
-        }
+        set ports [list bl bl$column blb blb$column bp bpx$column]
+    }
+    foreach {track net} $ports {
+        set x [dict get $S [dict get $tracks $track]]
+        label_on $net m2 [expr {$x - 0.1}] [expr {$YB - $EXT}] [expr {$x + 0.1}] [expr {$YB - $EXT + 0.4}]
     }
     incr column_index
 }
