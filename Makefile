@@ -64,6 +64,11 @@ $(LAYOUT): layout/mac_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mac_array.tcl
 	test -s $@
 
+# the picture in doc/, drawn with the Python that carries the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+doc/mac_array_layout.png: $(LAYOUT) layout/layout_png.py
+	$(KLAYOUT_PYTHON) layout/layout_png.py $(LAYOUT) $@
+
 # ngrun includes every block of spice/ that a deck does not, and ngspice keeps
 # the first of two definitions, so the run stops if the schematic array would
 # still come first.

@@ -26,8 +26,10 @@ set PX 6.72             ;# cell pitch along a row
 set PY 7.83             ;# cell pitch along a column
 set ROWS 16
 set GROUP_ROWS {3 {1 14 2 13 5 10 6 9} 2 {3 12 4 11} 1 {0 15} 0 {7}}
-# left to right: bit columns 0 and 1, reference, bit columns 2 and 3
-set COLUMNS {0 1 ref 2 3}
+# Left to right: bit columns 0 and 3, reference, bit columns 1 and 2. With
+# 1, 8, 2 and 4 units in positions 0, 1, 3 and 4, the units of X centre on
+# the reference column in x, as the mirrored rows centre them in y.
+set COLUMNS {0 3 ref 1 2}
 
 # column tracks on metal2, x inside the cell
 set S {0 0.30 1 0.70 2 1.10 3 1.50 4 1.88 5 2.30 6 2.70 7 3.10 10 5.10 11 5.50 12 5.90}
