@@ -1,9 +1,8 @@
 # ============================================================================
 # mac_array.tcl   16 x 4 MAC cell array with reference column
 # ============================================================================
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mac_array.tcl
-# Writes build/layout/mac_array.gds. Coordinates are in um on the 5 nm grid.
+# Run from the project root with `make layout`. Coordinates are in um on the
+# 5 nm grid.
 
 # ---------------------------------------------------------------- device sizes
 set W_SW        0.6     ;# row, column and regroup switches, nfet_g5v0d10v5
@@ -36,7 +35,7 @@ set S {0 0.30 1 0.70 2 1.10 3 1.50 4 1.88 5 2.30 6 2.70 7 3.10 10 5.10 11 5.50 1
 set BIT_TRACKS {col 0 bl 1 vss 2 bp 3 blb 6 xs 10 vref 11 ys 12}
 set REF_TRACKS {col 0 bl 1 vss 2 bpy0 3 rref 4 bpy1 5 bpy2 6 bpy3 7 xs 10 vref 11 ys 12}
 # row tracks on metal1, y inside the cell
-set T {vss 0 row 3.4 wl 4.2 vss2 4.6}
+set T {row 3.4 wl 4.2 vss2 4.6}
 # Mirrored rows share one set of 5 V gate lines in the channel between them,
 # y from the shared edge, positive into the unmirrored row.
 set CHANNEL {g_col 1.58 g_row 0.55 g_grp -0.55 g_mul -1.58}
@@ -212,7 +211,7 @@ place mim [expr {2.15 - $MIM_DX}] 3.75
 # down to the top bus.
 top_landing $yTB
 
-# bottom-plate tab below the unit, for the vias that vias under the MIM forbid
+# bottom-plate tab below the unit for its vias, since no via2 may sit under the MIM
 rect m3 0.9 1.3 3.3 1.81
 
 # 5 V gates down to the shared edge, where the mirrored row's gates meet them;
@@ -339,7 +338,6 @@ foreach column $COLUMNS {
         frame $x0 [expr {$row * $PY}] [flipped $row]
         place mac_cell 0 0
         set group [row_group $row]
-        set sx [dict get $S 10]
         if {$column eq "ref"} {
             # row switch to rref, word line and bl to vdd, blb and g_mul to vss
             mcon 1.88 $yP1
@@ -384,14 +382,15 @@ for {set row -1} {$row <= $ROWS} {incr row} {
     }
 }
 
-# gate channels on every even row edge: gate contacts, and an li strip of
-# vss for the substrate taps and the gates tied to vss (no current flows in
-# it); the reference column ties its mul gates to it
 # straps from the array's left edge: supplies outside the ring, gate lines
 # inside its left column, clear of the dummy units' vias at 1.10 and 3.50
 set STRAPS {vss -0.7 vdd -1.3 g_row 4.4 g_col 2.7 g_grp 1.9 g_mul 0.3}
 set XS [expr {$XL - 1.6}]
 set XE [expr {5 * $PX}]
+
+# Gate channels on every even row edge hold the gate contacts and an li strip
+# of vss for the substrate taps and the gates tied to vss, which carry no
+# current. The reference column ties its mul gates to that strip.
 for {set edge 0} {$edge <= $ROWS} {incr edge 2} {
     set column_index 0
     foreach column $COLUMNS {

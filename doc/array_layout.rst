@@ -1,0 +1,234 @@
+=========================
+MAC cell array, layout
+=========================
+
+1. Design
+=========
+
+The array ``mac_array`` is drawn by one Magic Tcl script,
+``layout/mac_array.tcl``, with the kit's device generators (the sky130 procs
+of the Magic technology) and no router. ``make layout`` writes
+``build/layout/mac_array.gds``; nothing generated is committed. The script
+draws one cell, places it 16 times in each of five columns (four bit columns
+and the reference column), surrounds the 80 cells with a ring of 46 dummy MIM
+units and adds the column-line resets and balance loads, the X and Y trunks
+with their resets, and the straps of the gate lines. Every device size of the
+cell and of the balance is a variable at the top of the script.
+
+The figures in this document come from the drawn layout as extracted by
+``signoff extract signoff/mac_array.toml mac_array`` (Magic, capacitance
+only), read by ``mactools.extracted``, unless a row says otherwise.
+
+2. Cell and floorplan
+=====================
+
+The cell pitch is 6.72 um along a row and 7.83 um along a column (52.6 um²).
+Odd rows are mirrored, so each pair of rows shares a gate channel on one edge
+and an n-well with its vdd rail on the other. Inside the cell the 5 V
+switches sit in one band above the gate channel, with the column and row
+switches sharing their top-plate diffusion, then the regroup switch and the
+twin's and the discharge stack's 5 V devices. Above them run the top bus and
+the row, pad, word-line and vss2 levels of metal1. The weight bit lies on the
+left above that, the discharge stack and its weight-1 twin on the right, and
+the pull-ups in the shared n-well at the top.
+
+The cap_mim_m3_1 unit (3.5 um by 3.5 um) covers the cell's left 3.9 um. Its
+top plate lands on metal3 above the unit and comes down to the top bus on a
+metal2 riser, because any other metal3 must stay 1.2 um from a bottom plate.
+The bottom plate has a metal3 tab below the unit for its via to the group
+track, because no via2 may sit under the MIM.
+
+The mul device and its copy in the twin grow downward from a fixed top edge.
+Both were drawn at 2.0 um once, and DRC and LVS passed unchanged.
+
+3. Group and reference placement
+================================
+
+The rows of each SAR group are those of ``mactools/array_netlist.py``,
+mirrored about the edge between rows 7 and 8. Group k of X is the cells of
+bit column k in the group's rows, and group k of Y is the reference cells in
+the same rows. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Group (units)
+     - Rows
+     - X cells
+     - Y cells
+   * - 3 (8)
+     - 1, 2, 5, 6, 9, 10, 13, 14
+     - bit column 3
+     - reference
+   * - 2 (4)
+     - 3, 4, 11, 12
+     - bit column 2
+     - reference
+   * - 1 (2)
+     - 0, 15
+     - bit column 1
+     - reference
+   * - 0 (1)
+     - 7
+     - bit column 0
+     - reference
+   * - spare
+     - 8
+     - none
+     - reference cell regrouped to vref
+
+From left to right the columns are bit columns 0 and 3, the reference column,
+and bit columns 1 and 2. With 1, 8, 2 and 4 units at positions 0, 1, 3 and 4,
+the units of X centre on the reference column in x, and the mirrored rows
+centre both sides in y, so a linear gradient in either direction shifts X and
+Y alike.
+
+4. Lines and layers
+===================
+
+Every line runs straight along its row or column. The layers are listed
+below with the place where each port is labelled in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Lines
+     - Layer and route
+     - Port label
+   * - row0 to row15, wl0 to wl15
+     - metal1 along each row
+     - left end of the track
+   * - g_row, g_col, g_grp, g_mul
+     - metal1 in the 9 channels between mirrored rows, 1 um apart; metal2
+       straps inside the ring's left column
+     - lower end of the strap
+   * - g_rst
+     - metal1 over the column-line resets, metal2 strap on the right
+     - strap
+   * - col0 to col3, colr
+     - metal2 along each column, metal3 spine up to the reset and balance
+     - none (inner nets)
+   * - bl0 to bl3, blb0 to blb3
+     - metal2 along each bit column
+     - lower end
+   * - bpx0 to bpx3
+     - metal2 under the plates of bit column k
+     - lower end
+   * - bpy0 to bpy3, rref
+     - metal2 in the reference column
+     - lower end
+   * - xs, ys
+     - metal2 stub in all five columns; metal3 trunk above the array for X
+       and its mirror image below for Y
+     - left end of the trunk
+   * - vref
+     - metal2 between X and Y in every column, metal3 trunks at both ends
+     - left end of the upper trunk
+   * - vdd, vss
+     - metal1 rails along the rows, metal2 straps left of the ring
+     - lower end of the strap
+
+The reference cells differ from the signal cells only in their vias: the row
+switch goes to rref, the word line and bl to vdd, blb and the mul gate to vss.
+Their bl track carries vdd, tied to every vdd rail.
+
+5. Dummy ring and X, Y balance
+==============================
+
+The 46 dummy units of the ring have both plates on vss, so LVS drops them as
+shorted capacitors; the match in section 8 is with the ring in place. X and Y
+are mirror images about the array centre, each with a stub in every column,
+a trunk of the same length and the same crossings, and a reset device at the
+same place on its trunk. The ring carries vss dummy tracks where a
+neighbouring Y stub and column line would be, so that col0 and the last
+column's Y stub have the same neighbours as the others.
+
+6. Area
+=======
+
+The array measures 48.64 um by 172.29 um, 8380.2 um² (``mac_array.area_um2``,
+``signoff run signoff/mac_array.toml``). Of that, the 7 by 18 units of the
+array and its ring take 47.0 um by 140.9 um. The X trunk, the column-line
+resets and the balance loads add 27.2 um above it, and the Y trunk and the
+port ends 4.2 um below.
+
+7. Extracted capacitance
+========================
+
+The wiring capacitance of each line is listed below. It is the sum of every
+extracted capacitor on the net, coupling included; device junctions and gates
+are in the device models and not in these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Net
+     - Wiring (fF)
+     - Note
+   * - xs (C_X)
+     - 156.1
+     - 75.6 fF of it to vref
+   * - ys (C_Y)
+     - 155.9
+     - C_X is 0.14 % above C_Y
+   * - col1, col2, col3, colr
+     - 48.5 to 48.6
+     - 15.4 fF of it to the bit line or to vdd
+   * - col0
+     - 47.0
+     - no vref stub of a neighbouring column beside it
+   * - g_row
+     - 108.3
+     -
+   * - g_col
+     - 114.0
+     -
+   * - g_grp
+     - 115.6
+     -
+   * - g_mul
+     - 106.6
+     -
+   * - g_rst
+     - 32.3
+     -
+   * - rref
+     - 43.9
+     - 30.2 fF of it to bpy0 and bpy1
+   * - row0 to row15
+     - 10.8 each
+     -
+
+The schematic carried estimates of 30 fF on X and Y, 10 fF on each column
+line, 20 fF on each gate line and 5 fF on each row line. The gate lines are
+five times their estimate. The boosters of g_row, g_col and g_grp were sized
+for lines of 150 fF with that estimate, so each now drives about 90 fF more.
+At 17 fJ per fF of boosted line and frame (the slope between the booster's
+energy at 120 fF and at 150 fF in the drivers document, section 2.5), the
+three lines add about 4.7 pJ per result. That is an estimate, not a
+simulation; the simulated figure is in section 8.
+
+8. Sign-off results
+===================
+
+The results of the drawn array are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Figure
+     - Result
+     - Run
+   * - DRC, KLayout deck and Magic full rules
+     - no violation
+     - ``signoff run signoff/mac_array.toml``
+   * - LVS against spice/mac_array.sp
+     - 1307 devices and 59 ports match
+     - same run
+   * - planted fault, row 11 typed as 10
+     - caught by lvs
+     - same run
