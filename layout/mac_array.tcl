@@ -127,6 +127,11 @@ proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell [expr {$FF ? "v" : "0"}] child 0 0 parent [um [gx $x]] [um [gy $y]]
 }
+proc name_net {name layer x1 y1 x2 y2} {
+    set a [gy $y1]; set b [gy $y2]
+    box values [um [gx $x1]] [um [expr {min($a, $b)}]] [um [gx $x2]] [um [expr {max($a, $b)}]]
+    label $name c $layer
+}
 proc label_on {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     set a [gy $y1]; set b [gy $y2]
@@ -347,6 +352,10 @@ foreach column $COLUMNS {
             vli 0.30 [expr {$ywl - 0.085}] $yP2
             vli 3.74 [expr {$yv2 - 0.085}] $yP2
             rect li 3.655 4.515 3.87 4.685
+            # The reference cells of one group are alike to LVS; names on
+            # their bit nodes keep them apart in the extracted netlist.
+            name_net xr${row}ref_q m1 1.5 [expr {$y1 - 0.1}] 1.7 [expr {$y1 + 0.1}]
+            name_net xr${row}ref_qb m1 3.0 [expr {$y2 - 0.1}] 3.2 [expr {$y2 + 0.1}]
             if {$group >= 0} {
                 via1 [dict get $S 12] $yP1
                 via2 [dict get $S [dict get $REF_TRACKS bpy$group]] $yTab
