@@ -31,9 +31,11 @@ set GROUP_ROWS {3 {1 14 2 13 5 10 6 9} 2 {3 12 4 11} 1 {0 15} 0 {7}}
 set COLUMNS {0 3 ref 1 2}
 
 # column tracks on metal2, x inside the cell
-set S {0 0.30 1 0.70 2 1.10 3 1.50 4 1.88 5 2.30 6 2.70 7 3.10 10 5.10 11 5.50 12 5.90}
-set BIT_TRACKS {col 0 bl 1 vss 2 bp 3 blb 6 xs 10 vref 11 ys 12}
-set REF_TRACKS {col 0 bl 1 vss 2 bpy0 3 rref 4 bpy1 5 bpy2 6 bpy3 7 xs 10 vref 11 ys 12}
+set S {0 0.30 1 0.70 2 1.10 3 1.50 4 1.88 5 2.30 6 2.70 7 3.10 9 4.50 10 5.10 11 5.50 12 5.90 13 6.50}
+# X and Y lie between vref and a vss shield each, so that no moving line
+# couples into them while they float
+set BIT_TRACKS {col 0 bl 1 vss 2 bp 3 blb 6 shield_x 9 xs 10 vref 11 ys 12 shield_y 13}
+set REF_TRACKS {col 0 bl 1 vss 2 bpy0 3 rref 4 bpy1 5 bpy2 6 bpy3 7 shield_x 9 xs 10 vref 11 ys 12 shield_y 13}
 # row tracks on metal1, y inside the cell
 set T {row 3.4 wl 4.2 vss2 4.6}
 # Mirrored rows share one set of 5 V gate lines in the channel between them,
@@ -466,8 +468,11 @@ foreach {net dx} $STRAPS {
     }
 }
 
-# column tracks, metal2, symmetric about the array centre except X and Y
+# column tracks, metal2, symmetric about the array centre except X and Y.
+# The cell's top bus ends under X and not under Y; Y's stubs and shields run
+# on below the array by Y_TRIM to make up the difference.
 set EXT 2.6
+set Y_TRIM 4.6
 set column_index 0
 foreach column $COLUMNS {
     set x0 [expr {$column_index * $PX}]
@@ -477,8 +482,16 @@ foreach column $COLUMNS {
         set x [dict get $S $slot]
         switch $net {
             xs      { vm2 $x $YB [expr {$YT + 1.0}] }
-            ys      { vm2 $x [expr {$YB - 1.0}] $YT }
+            ys      { vm2 $x [expr {$YB - 1.0 - $Y_TRIM}] $YT }
             vref    { vm2 $x [expr {$YB - 2.0}] [expr {$YT + 2.0}] }
+            shield_x {
+                vm2 $x [expr {$YB - 1.0}] [expr {$YT + 1.0}]
+                via1 $x [expr {$ROWS * $PY / 2 + $yv2}]
+            }
+            shield_y {
+                vm2 $x [expr {$YB - 1.0 - $Y_TRIM}] [expr {$YT + 1.0}]
+                via1 $x [expr {$ROWS * $PY / 2 + $yv2}]
+            }
             default { vm2 $x [expr {$YB - $EXT}] [expr {$YT + $EXT}] }
         }
     }
@@ -496,15 +509,11 @@ foreach column $COLUMNS {
     incr column_index
 }
 
-# Dummy tracks on vss in the ring stand where a neighbouring column's Y stub
-# and column line would be, so that col0 and the last Y stub see the same
-# neighbours as the others.
+# a vss track in the ring where a neighbouring column's shield would be,
+# so that col0 sees the same neighbours as the other column lines
 frame [expr {-$PX}] 0 0
-vm2 [dict get $S 12] [expr {$YB - 1.0}] $YT
-via1 [dict get $S 12] [expr {$ROWS * $PY / 2 + $yv2}]
-frame [expr {5 * $PX}] 0 0
-vm2 [dict get $S 0] [expr {$YB - 0.4}] $YT
-via1 [dict get $S 0] [expr {$ROWS * $PY / 2 + $yv2}]
+vm2 [dict get $S 13] [expr {$YB - 1.0}] [expr {$YT + 1.0}]
+via1 [dict get $S 13] [expr {$ROWS * $PY / 2 + $yv2}]
 
 # ---------------------------------------------------------------- X, Y and vref trunks
 # X runs above the array and Y below it as its mirror image about the array
@@ -514,21 +523,21 @@ set xb [expr {4 * $PX + [dict get $S 12] + 0.3}]
 set yX [expr {$YT + 0.8}]
 set yV [expr {$YT + 1.8}]
 set yG [expr {$YT + 3.95}]
-set xG [expr {$xb + 2.6}]
+set xG [expr {$xb + 3.0}]
 set MIRROR [expr {($ROWS - 1) * $PY}]
 
 proc trunk_side {net slot flip} {
     global xa xb yX yV yG xG MIRROR PX S W_RST L_SW
     frame 0 [expr {$flip ? $MIRROR : 0}] $flip
-    hm3 $yX $xa [expr {$xb + 0.8}]
-    hm3 $yV $xa [expr {$xb + 1.6}]
+    hm3 $yX $xa [expr {$xb + 1.2}]
+    hm3 $yV $xa [expr {$xb + 2.0}]
     for {set c 0} {$c < 5} {incr c} {
         set x0 [expr {$c * $PX}]
         via2 [expr {$x0 + [dict get $S $slot]}] $yX
         via2 [expr {$x0 + [dict get $S 11]}] $yV
     }
     # reset device: drain on the trunk, source on vref, gate to g_rst
-    set xr [expr {$xb + 1.0}]
+    set xr [expr {$xb + 1.4}]
     place dev_rst $xr $yX
     foreach x [list [expr {$xr - 0.395}]] { mcon $x $yX; via1 $x $yX; via2 $x $yX }
     set xs [expr {$xr + 0.395}]
