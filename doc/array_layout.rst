@@ -120,8 +120,8 @@ below with the place where each port is labelled in the top cell.
      - metal2 in the reference column
      - lower end
    * - xs, ys
-     - metal2 stub in all five columns; metal3 trunk above the array for X
-       and its mirror image below for Y
+     - metal2 stub in all five columns, between vref and a vss shield;
+       metal3 trunk above the array for X and its mirror image below for Y
      - left end of the trunk
    * - vref
      - metal2 between X and Y in every column, metal3 trunks at both ends
@@ -141,18 +141,24 @@ The 46 dummy units of the ring have both plates on vss, so LVS drops them as
 shorted capacitors; the match in section 8 is with the ring in place. X and Y
 are mirror images about the array centre, each with a stub in every column,
 a trunk of the same length and the same crossings, and a reset device at the
-same place on its trunk. The ring carries vss dummy tracks where a
-neighbouring Y stub and column line would be, so that col0 and the last
-column's Y stub have the same neighbours as the others.
+same place on its trunk. In every column X and Y lie between vref and a vss
+shield, 0.4 um from each, because X and Y float from their reset in cycle 0
+to the regroup in cycle 5 while the column lines next to them move with the
+signal. The ring carries a vss track where a neighbouring column's shield
+would be, so that col0 has the same neighbours as the other column lines.
+
+The end of each cell's top bus lies under X and not under Y. To make up for
+it, Y's stubs and shields run on 4.6 um below the array (``Y_TRIM`` in the
+script), which brings C_Y within 0.15 % of C_X.
 
 6. Area
 =======
 
-The array measures 48.64 um by 172.29 um, 8380.2 um² (``mac_array.area_um2``,
+The array measures 48.64 um by 173.74 um, 8450.7 um² (``mac_array.area_um2``,
 ``signoff run signoff/mac_array.toml``). Of that, the 7 by 18 units of the
 array and its ring take 47.0 um by 140.9 um. The X trunk, the column-line
-resets and the balance loads add 27.2 um above it, and the Y trunk and the
-port ends 4.2 um below.
+resets and the balance loads add 27.2 um above it, and the Y trunk, Y's trim
+and the port ends 5.6 um below.
 
 7. Extracted capacitance
 ========================
@@ -169,46 +175,47 @@ are in the device models and not in these figures.
      - Wiring (fF)
      - Note
    * - xs (C_X)
-     - 156.1
-     - 75.6 fF of it to vref
+     - 177.6
+     - 75.6 fF of it to vref, 64.6 fF to vss
    * - ys (C_Y)
-     - 155.9
-     - C_X is 0.14 % above C_Y
+     - 177.4
+     - C_X is 0.15 % above C_Y
    * - col1, col2, col3, colr
-     - 48.5 to 48.6
-     - 15.4 fF of it to the bit line or to vdd
+     - 53.3 to 53.4
+     - 15.4 fF of it to the bit line, or to vdd in the reference column
    * - col0
-     - 47.0
+     - 51.8
      - no vref stub of a neighbouring column beside it
    * - g_row
-     - 108.3
+     - 109.8
      -
    * - g_col
-     - 114.0
+     - 116.3
      -
    * - g_grp
-     - 115.6
+     - 117.9
      -
    * - g_mul
-     - 106.6
+     - 109.0
      -
    * - g_rst
-     - 32.3
+     - 32.1
      -
    * - rref
      - 43.9
      - 30.2 fF of it to bpy0 and bpy1
    * - row0 to row15
-     - 10.8 each
+     - 11.0 each
      -
 
 The schematic carried estimates of 30 fF on X and Y, 10 fF on each column
 line, 20 fF on each gate line and 5 fF on each row line. The gate lines are
-five times their estimate. The boosters of g_row, g_col and g_grp were sized
-for lines of 150 fF with that estimate, so each now drives about 90 fF more.
+five to six times their estimate. The boosters of g_row, g_col and g_grp
+were sized for lines of 150 fF with that estimate, so each now drives about
+90 to 98 fF more.
 At 17 fJ per fF of boosted line and frame (the slope between the booster's
 energy at 120 fF and at 150 fF in the drivers document, section 2.5), the
-three lines add about 4.7 pJ per result. That is an estimate, not a
+three lines add about 4.9 pJ per result. That is an estimate, not a
 simulation; the simulated figure is in section 8.
 
 8. Sign-off results

@@ -14,6 +14,9 @@ stub.
 
 Fix: X and Y have a stub in all five columns and trunks that are mirror
 images about the array centre; the top-plate riser moved 1.6 um away from X;
-the ring carries vss dummy tracks where a neighbouring Y stub and column line
-would be; the trunks reach past col0. X and Y then carried 156.1 fF and
-155.9 fF, 0.14 % apart, same run.
+the trunks reach past col0. X and Y then carried 156.1 fF and 155.9 fF,
+0.14 % apart, same run. Once vss shields stood beside X and Y (see the note
+on column lines coupling into Y), X ran 2.0 % above Y, because the end of
+each cell's top bus lies under X alone. Y's stubs and shields now run on
+4.6 um below the array, which gives 177.6 fF on X and 177.4 fF on Y, 0.15 %
+apart, same run.
