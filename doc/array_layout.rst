@@ -218,24 +218,136 @@ energy at 120 fF and at 150 fF in the drivers document, section 2.5), the
 three lines add about 4.9 pJ per result. That is an estimate, not a
 simulation; the simulated figure is in section 8.
 
-8. Sign-off results
-===================
+8. Results
+==========
 
-The results of the drawn array are listed below.
+The sign-off figures of the drawn array are listed below, all from one
+``signoff run signoff/mac_array.toml`` on the extracted array.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 30 36
+   :widths: 40 60
 
    * - Figure
      - Result
-     - Run
    * - DRC, KLayout deck and Magic full rules
      - no violation
-     - ``signoff run signoff/mac_array.toml``
-   * - LVS against spice/mac_array.sp
+   * - LVS against spice/mac_array.sp and spice/mac_cell.sp
      - 1307 devices and 59 ports match
-     - same run
-   * - planted fault, row 11 typed as 10
+   * - planted fault, row 11 typed as 10 in the group table
      - caught by lvs
-     - same run
+   * - memory.bit_errors (array_memory_pattern)
+     - 0 at tt, ss_cold, ff_hot, sf and fs
+   * - wiring capacitance of the whole array (mac_array.wiring_fF)
+     - 2497 fF
+
+The memory row runs on the extracted array with the schematic of the bench's
+bit-line periphery, which is not drawn. Sign-off therefore counts the row as
+met on the schematic only, and it stands in signoff/pending with its figure.
+
+The column benches were run once at tt on the extracted array, outside
+sign-off, with ``build/extracted/mac_array.spice`` in the place of the
+schematic array (the deck composed by ``mactools.ngrun``, see section 9).
+Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Extracted array
+     - Bench
+   * - worst code error, seed-7 vectors
+     - 1 LSB
+     - ``mac``, tt
+   * - energy per result
+     - 28.9 pJ
+     - ``mac``, tt
+   * - column gain error
+     - -2.61 %
+     - ``column``, tt
+   * - offset at the middle threshold
+     - +0.72 LSB
+     - ``column``, tt
+   * - LSB on the X side and on the Y side
+     - 35.7 mV and 37.4 mV
+     - ``column``, tt
+
+The codes of the mac run are listed below beside the ideal code D. Each
+1-LSB error lies on a sum within 0.5 LSB below a threshold (S = 1023, 837
+and 884).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Frame
+     - S
+     - D
+     - Code
+     - Error
+   * - 0
+     - 0
+     - 1
+     - 1
+     - 0
+   * - 1
+     - 3600
+     - 29
+     - 29
+     - 0
+   * - 2
+     - 932
+     - 8
+     - 8
+     - 0
+   * - 3
+     - 1023
+     - 8
+     - 9
+     - 1
+   * - 4
+     - 837
+     - 7
+     - 8
+     - 1
+   * - 5
+     - 916
+     - 8
+     - 8
+     - 0
+   * - 6
+     - 918
+     - 8
+     - 8
+     - 0
+   * - 7
+     - 884
+     - 7
+     - 8
+     - 1
+
+9. Open items
+=============
+
+The energy per result is 28.9 pJ at tt on the extracted array, against the
+specification's 25 pJ (24.4 pJ on the schematic). The gate lines carry five
+to six times their wire estimate, and the boosters of g_row, g_col and g_grp,
+sized for 150 fF lines, now drive about 240 fF each. Shorter lines need a
+narrower cell; a mul gate driven at vdd would take g_mul off the boosters.
+
+The column gain error of -2.61 % and offset of +0.72 LSB at tt (-0.45 % and
++0.17 LSB on the schematic) come with column lines of 51.8 fF to 53.4 fF of
+wiring, where the balance load was set for a 10 fF estimate. col0 carries
+1.5 fF less wiring than the other column lines.
+
+``make extract`` stops before its mac run. ``mactools.ngrun`` adds every
+block in spice/ that a deck does not include, and a deck whose include of
+spice/mac_array.sp is swapped no longer includes it, so the schematic array
+comes first and ngspice keeps that definition ("redefinition of .subckt
+mac_array, ignored"). The target checks the composed deck for this and says
+so. The runs of section 8 used the composed deck with that one line removed.
+
+The column's own configuration still simulates the schematic array. Its code
+error and energy rows judge the extracted array once the array's layout key
+is set there.
