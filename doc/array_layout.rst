@@ -38,8 +38,9 @@ metal2 riser, because any other metal3 must stay 1.2 um from a bottom plate.
 The bottom plate has a metal3 tab below the unit for its via to the group
 track, because no via2 may sit under the MIM.
 
-The mul device and its copy in the twin grow downward from a fixed top edge.
-Both were drawn at 2.0 um once, and DRC and LVS passed unchanged.
+The mul device and its copy in the twin stand on the same bottom edge as the
+switches and grow upward into room left below the discharge stack. Both were
+drawn at 2.0 um once, and DRC and LVS passed unchanged.
 
 3. Group and reference placement
 ================================
@@ -141,10 +142,10 @@ The 46 dummy units of the ring have both plates on vss, so LVS drops them as
 shorted capacitors; the match in section 8 is with the ring in place. X and Y
 are mirror images about the array centre, each with a stub in every column,
 a trunk of the same length and the same crossings, and a reset device at the
-same place on its trunk. In every column X and Y lie between vref and a vss
-shield, 0.4 um from each, because X and Y float from their reset in cycle 0
-to the regroup in cycle 5 while the column lines next to them move with the
-signal. The ring carries a vss track where a neighbouring column's shield
+same place on its trunk. In every column X and Y lie on either side of vref,
+0.2 um from it, each with a vss shield 0.4 um outside it, because X and Y
+float from their reset in cycle 0 to the regroup in cycle 5 while the column
+lines near them move with the signal. The ring carries a vss track where a neighbouring column's shield
 would be, so that col0 has the same neighbours as the other column lines.
 
 The end of each cell's top bus lies under X and not under Y. To make up for
@@ -185,7 +186,7 @@ are in the device models and not in these figures.
      - 15.4 fF of it to the bit line, or to vdd in the reference column
    * - col0
      - 51.8
-     - no vref stub of a neighbouring column beside it
+     - at the array's edge
    * - g_row
      - 109.8
      -
@@ -212,16 +213,15 @@ The schematic carried estimates of 30 fF on X and Y, 10 fF on each column
 line, 20 fF on each gate line and 5 fF on each row line. The gate lines are
 five to six times their estimate. The boosters of g_row, g_col and g_grp
 were sized for lines of 150 fF with that estimate, so each now drives about
-90 to 98 fF more.
-At 17 fJ per fF of boosted line and frame (the slope between the booster's
-energy at 120 fF and at 150 fF in the drivers document, section 2.5), the
-three lines add about 4.9 pJ per result. That is an estimate, not a
+90 to 98 fF more. At 17 fJ per fF of boosted line and frame (the slope
+between the booster's energy at 120 fF and at 150 fF in the drivers
+document, section 2.5), the three lines add about 4.9 pJ per result. That is an estimate, not a
 simulation; the simulated figure is in section 8.
 
 8. Results
 ==========
 
-The sign-off figures of the drawn array are listed below, all from one
+The sign-off figures of the drawn array are listed below, all from
 ``signoff run signoff/mac_array.toml`` on the extracted array.
 
 .. list-table::
@@ -346,7 +346,8 @@ block in spice/ that a deck does not include, and a deck whose include of
 spice/mac_array.sp is swapped no longer includes it, so the schematic array
 comes first and ngspice keeps that definition ("redefinition of .subckt
 mac_array, ignored"). The target checks the composed deck for this and says
-so. The runs of section 8 used the composed deck with that one line removed.
+so. The mac and column runs of section 8 used the composed deck with that
+one line removed.
 
 The column's own configuration still simulates the schematic array. Its code
 error and energy rows judge the extracted array once the array's layout key

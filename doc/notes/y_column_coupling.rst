@@ -13,7 +13,7 @@ Cause: each Y stub ran 0.9 um from the next column's line and coupled about
 from its reset in cycle 0 to the regroup in cycle 5, so Y took a
 signal-dependent charge that X did not.
 
-Fix: a vss shield runs 0.6 um outside X and outside Y in every column, with
+Fix: a vss shield runs 0.4 um outside X and outside Y in every column, with
 vref between them, and a dummy shield stands in the ring beside col0. The
 same bench then read -2.61 % and +0.72 LSB. The column lines carry 51.8 fF
 to 53.4 fF of wiring where the schematic estimated 10 fF, and the column
