@@ -1,6 +1,6 @@
-column bench: gain and offset of the whole column at X and Y before the SAR
+column bench: transfer of the whole column at X and Y, and the gated rail
 * ============================================================================
-* column.sp   gain and offset of the whole column at X and Y before the SAR
+* column.sp   column transfer at X and Y, gated rail
 * ============================================================================
 .include $ROOT/spice/mac_array.sp
 .include $ROOT/spice/mac_column.sp
@@ -13,6 +13,8 @@ Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Exs xs 0 xcolumn.xs 0 1
 Eys ys 0 xcolumn.ys 0 1
+Evdd_drv vdd_drv 0 xcolumn.vdd_drv 0 1
+Edrv drv 0 xcolumn.drv 0 1
 .param frame0=171n
 .include $ROOT/benches/column_measure.inc
 .end

@@ -1,5 +1,5 @@
 * ============================================================================
-* column_measure.inc   gain and offset of the column from X and Y
+* column_measure.inc   transfer of the column from X and Y, gated rail
 * ============================================================================
 * Frame 0 holds S = 0 and frame 1 S = 3600. X and Y are read in the low half
 * of cycle 5, before the first comparison, and in the low half of cycle 8,
@@ -22,3 +22,10 @@
 .meas tran signal_full_lsb param='diff_full / (lsb_full_mv / 1000)'
 .meas tran gain_error_pct param='((signal_full_lsb - signal_zero_lsb) / 28.125 - 1) * 100'
 .meas tran offset_lsb param='signal_zero_lsb + (signal_full_lsb - signal_zero_lsb) * 1920 / 3600'
+.meas tran step_difference_pct param='(lsb_full_mv / lsb_zero_mv - 1) * 100'
+.meas tran transfer_error_lsb param='max(abs(offset_lsb - 15 * gain_error_pct / 100), abs(offset_lsb + 13.125 * gain_error_pct / 100))'
+
+* Gated rail when the row drivers of the full-scale frame stop, the second
+* fall of drv. The zero frame before it leaves the row DACs at their lowest.
+.meas tran vdd_drv_dac find v(vdd_drv) when v(drv)={vdd/2} fall=2
+.meas tran vdd_drv_droop_mv param='(vdd - vdd_drv_dac) * 1000'

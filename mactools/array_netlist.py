@@ -10,6 +10,8 @@ the columns cancels in each group and matches between X and Y.
 """
 
 import argparse
+import re
+from pathlib import Path
 
 from mactools import textout
 
@@ -25,10 +27,17 @@ GROUP_ROWS = {
 }
 REFERENCE_DUMMY_ROW = 8
 
-# balance load of each column line: off 5 V NMOS drains, reset to vref with
-# the line, so the line tracks the cells' own junction parasitic
-BALANCE_WIDTH = 112.0
-BALANCE_FINGERS = 4
+# Balance of each column line: copies of a weight-1 cell's top-plate parasitic,
+# taken from mac_cell.sp with every node at its level during the column share,
+# so the column gain is a ratio of like elements at every corner.
+BALANCE_COPIES = 17
+CELL_NETLIST = Path(__file__).resolve().parent.parent / "spice" / "mac_cell.sp"
+SHARE_LEVELS = {
+    "top": "line", "twin": "twin", "vdd": "vdd", "vss": "vss",
+    "q": "vdd", "qb": "vss", "mid": "vss",
+    "row": "vss", "col": "vss", "grp": "vss",
+    "g_row": "vss", "g_grp": "vss", "g_mul": "vss", "g_col": "vss",
+}
 LINE_WIRE_FF = {"col": 10, "x": 30, "gate": 20, "bp_per_unit": 4, "row": 5, "bit": 20}
 
 
@@ -49,9 +58,42 @@ def group_of(row):
 
 
 def five_volt(width):
-    edge = 0.5
+    edge = 0.29
     return f"w={width:g} l=0.5 ad={width * edge:.3f} as={width * edge:.3f} " \
            f"pd={2 * (width + edge):.3f} ps={2 * (width + edge):.3f}"
+
+
+def cell_devices(path=CELL_NETLIST):
+    """Element lines of mac_cell as (name, nodes, rest), comments dropped."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+mac_cell\b.*?$(.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"{path}: no mac_cell subcircuit")
+    devices = []
+    for raw in match.group(1).splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        parts = line.split()
+        count = 2 if parts[0][0].upper() == "C" or "cap_mim" in line else 4
+        devices.append((parts[0], parts[1:1 + count], parts[1 + count:]))
+    return devices
+
+
+def plate_balance(copies=BALANCE_COPIES, path=CELL_NETLIST):
+    """The top plate of a weight-1 cell without its unit, `copies` times over."""
+    lines = [".subckt plate_balance line vdd vss"]
+    for name, nodes, rest in cell_devices(path):
+        if any("cap_mim" in word for word in rest):
+            continue
+        mapped = [SHARE_LEVELS.get(node) for node in nodes]
+        if None in mapped or not {"line", "twin"} & set(mapped):
+            continue
+        lines.append(" ".join([name] + mapped + rest + [f"m={copies}"]))
+    if len(lines) < 4:
+        raise SystemExit(f"{path}: too few top-plate devices for the balance")
+    lines.append(".ends plate_balance")
+    return lines
 
 
 def netlist():
@@ -91,15 +133,9 @@ def netlist():
         out.append(f"Xr{row}ref rref colr {grp} {bp} vdd vdd vss "
                    f"g_row g_col g_grp vss vdd vss mac_cell")
 
-    out += ["", "* " + "-" * 30 + " column lines: reset to vref, balance load, wire"]
+    out += ["", "* " + "-" * 30 + " column lines: reset to vref, balance, wire"]
     for line in [f"col{m}" for m in range(BITS)] + ["colr"]:
-        out.append(f"XMrst_{line} {line} g_rst vref vss sky130_fd_pr__nfet_g5v0d10v5 {five_volt(0.6)}"
-                   f" ; reset to vref in cycle 0")
-        for finger in range(BALANCE_FINGERS):
-            width = BALANCE_WIDTH / BALANCE_FINGERS
-            out.append(f"XMbal_{line}_{finger} {line} vss vss vss sky130_fd_pr__nfet_g5v0d10v5 "
-                       f"{five_volt(width)} ; balance load, sets the column gain to 1")
-        out.append(f"Cwire_{line} {line} vss {LINE_WIRE_FF['col']}f ; wire estimate")
+        out.append(f"Xline_{line} {line} g_rst vref vdd vss column_line")
 
     out += ["", "* " + "-" * 30 + " X and Y: reset to vref in cycle 0"]
     for node in ("xs", "ys"):
@@ -121,6 +157,17 @@ def netlist():
             out.append(f"Cwire_bp{side}{k} bp{side}{k} vss {LINE_WIRE_FF['bp_per_unit'] * units}f"
                        f" ; wire and bottom-plate estimate")
     out += ["", ".ends mac_array", ""]
+
+    out += ["* " + "-" * 30 + " column line load",
+            f"* The balance holds {BALANCE_COPIES} copies of the top plate, every gate at its level in",
+            "* cycle 4 except g_col, which is held low because the boosted level is not",
+            "* static. The missing channel is made up in the number of copies.",
+            ".subckt column_line line g_rst vref vdd vss",
+            f"XMrst line g_rst vref vss sky130_fd_pr__nfet_g5v0d10v5 {five_volt(0.6)} ; reset to vref in cycle 0",
+            "Xbalance line vdd vss plate_balance",
+            f"Cwire line vss {LINE_WIRE_FF['col']}f ; wire estimate",
+            ".ends column_line", ""]
+    out += plate_balance() + [""]
     return "\n".join(out)
 
 

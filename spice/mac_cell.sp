@@ -1,9 +1,9 @@
 * ============================================================================
 * mac_cell.sp   weight bit with unit capacitor and switches
 * ============================================================================
-* The top plate carries 3.4 fF of parasitic at tt (weight 1). A weight-0 cell
-* adds 1.6 fF more, because its discharge device is on and joins the mid node
-* to the top plate.
+* Diffusions on the top plate are drawn shared in pairs: XMrow with XMcol,
+* XMdis with XMtwin, XMdisp with XMtwinp. Their areas and perimeters below are
+* those of the kit's device generator for two fingers on one diffusion.
 
 .subckt mac_cell row col grp bp wl bl blb g_row g_col g_grp g_mul vdd vss
 
@@ -20,19 +20,21 @@ XC top bp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; project unit, 26.6 fF at tt
 Cwire_top top vss 1.5f ; wire estimate
 
 * ------------------------------------------------------------ switches
-XMrow top g_row row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 ; project switch size, 20 kohm at 15/16 vdd at ss_cold
-XMcol top g_col col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 ; as the row switch
-XMgrp top g_grp grp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 ; as the row switch
+XMrow top g_row row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.087 as=0.174 pd=0.89 ps=1.78 ; project switch size, 20 kohm at 15/16 vdd at ss_cold
+XMcol top g_col col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.087 as=0.174 pd=0.89 ps=1.78 ; as the row switch, top diffusion shared with it
+XMgrp top g_grp grp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the row switch
 
 * ------------------------------------------------------------ discharge
-XMdis   top qb    mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, its channel loads a weight-0 top plate
-XMmul   mid g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's
-XMclamp mid q     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds mid of a weight-1 cell at vss
+XMdis   top qb    mid  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 ; low Vt, keeps mid on the top plate up to 15/16 vdd
+XMdisp  top q     mid  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; takes over from XMdis above mid-rail
+XMmul   mid g_mul vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's
+XMclamp mid q     vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0693 as=0.1218 pd=0.75 ps=1.42 ; holds mid of a weight-1 cell at vss
 
 * ------------------------------------------------------------ weight-1 twin
-XMtwin  top q     twin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the discharge device, on for weight 1
-XMtw5   twin vss  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; drain of an off mul device
-XMtw18  twin vss  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drain of an off clamp
+XMtwin  top q     twin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 ; as XMdis, on for weight 1
+XMtwinp top qb    twin vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; as XMdisp
+XMtw5   twin vss  vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; drain of an off mul device
+XMtw18  twin vss  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0693 as=0.1218 pd=0.75 ps=1.42 ; drain of an off clamp
 
 * The mul device is wider than the row switch because the row switch opens
 * between two floating nodes and leaves more of its charge on the top plate
@@ -46,5 +48,12 @@ XMtw18  twin vss  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * A weight-0 cell carries the mid node on its top plate through the discharge
 * device. The twin gives a weight-1 cell the same node, so that the top plate's
 * capacitance, and with it the column and SAR gain, does not follow the weights.
+*
+* Each of mid and twin joins the top plate through an NMOS and a PMOS in
+* parallel. An NMOS alone, gated at vdd, lets go of its node above about 1 V
+* at tt and near vref at ss_cold, and the plate then loses 1.5 fF. The NMOS
+* is low Vt so that the PMOS takes over before it lets go at ss_cold. The
+* PMOS stays regular Vt, because a low-Vt PMOS with its gate at vdd leaks
+* 40 nA from a weight-1 plate at 15/16 vdd at ff_hot.
 
 .ends mac_cell
