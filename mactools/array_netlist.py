@@ -29,7 +29,9 @@ REFERENCE_DUMMY_ROW = 8
 
 # Balance of each column line: copies of a weight-1 cell's top-plate parasitic,
 # taken from mac_cell.sp with every node at its level during the column share,
-# so the column gain is a ratio of like elements at every corner.
+# so the column gain is a ratio of like elements at every corner. The count
+# is the nearest to 16 Cu' Cpc / Cu less the line's own load, found with the
+# share bench; one copy moves the gain by about 0.9 %.
 BALANCE_COPIES = 17
 CELL_NETLIST = Path(__file__).resolve().parent.parent / "spice" / "mac_cell.sp"
 SHARE_LEVELS = {
@@ -87,9 +89,13 @@ def plate_balance(copies=BALANCE_COPIES, path=CELL_NETLIST):
         if any("cap_mim" in word for word in rest):
             continue
         mapped = [SHARE_LEVELS.get(node) for node in nodes]
-        if None in mapped or not {"line", "twin"} & set(mapped):
+        if not {"line", "twin"} & set(mapped):
             continue
-        lines.append(" ".join([name] + mapped + rest + [f"m={copies}"]))
+        if None in mapped:
+            unknown = [node for node in nodes if node not in SHARE_LEVELS]
+            raise SystemExit(f"{path}: {name} joins the top plate through {', '.join(unknown)}, "
+                             "whose level during the column share is not known")
+        lines.append(" ".join([name] + mapped + rest + [f"m={copies} ; the cell's {name}"]))
     if len(lines) < 4:
         raise SystemExit(f"{path}: too few top-plate devices for the balance")
     lines.append(".ends plate_balance")
@@ -159,9 +165,11 @@ def netlist():
     out += ["", ".ends mac_array", ""]
 
     out += ["* " + "-" * 30 + " column line load",
-            f"* The balance holds {BALANCE_COPIES} copies of the top plate, every gate at its level in",
-            "* cycle 4 except g_col, which is held low because the boosted level is not",
-            "* static. The missing channel is made up in the number of copies.",
+            f"* The balance holds {BALANCE_COPIES} copies of a weight-1 top plate without its unit,",
+            "* every gate at its level during the column share except g_col, which is",
+            "* held low because the boosted level is not static. The missing channel is",
+            "* made up in the number of copies. Copies share one mismatch draw, which",
+            "* moves only junction and overlap capacitance here.",
             ".subckt column_line line g_rst vref vdd vss",
             f"XMrst line g_rst vref vss sky130_fd_pr__nfet_g5v0d10v5 {five_volt(0.6)} ; reset to vref in cycle 0",
             "Xbalance line vdd vss plate_balance",

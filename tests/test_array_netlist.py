@@ -1,0 +1,45 @@
+# ============================================================================
+# test_array_netlist.py   column-line balance taken from the cell netlist
+# ============================================================================
+
+import pytest
+
+from mactools import array_netlist
+
+CELL = """.subckt mac_cell row col grp bp wl bl blb g_row g_col g_grp g_mul vdd vss
+XMax bl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.1 pd=1 ps=1 ; not on the plate
+XC top bp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+Cwire_top top vss 1.5f
+XMcol top g_col col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.1 as=0.2 pd=1 ps=2
+XMtwin top q twin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1 as=0.1 pd=1 ps=1
+XMtw5 twin vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.4 as=0.4 pd=2 ps=2
+XMmul mid g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.4 as=0.4 pd=2 ps=2
+.ends mac_cell
+"""
+
+
+def balance(tmp_path, text, copies=3):
+    path = tmp_path / "cell.sp"
+    path.write_text(text)
+    return array_netlist.plate_balance(copies, path)
+
+
+def test_copies_hold_the_plate_at_its_share_levels(tmp_path):
+    lines = balance(tmp_path, CELL)
+    body = [line.split(";")[0].split() for line in lines[1:-1]]
+    names = [words[0] for words in body]
+    assert names == ["Cwire_top", "XMcol", "XMtwin", "XMtw5"]
+    assert body[1][1:5] == ["line", "vss", "vss", "vss"]
+    assert body[2][1:5] == ["line", "vdd", "twin", "vss"]
+    assert all(words[-1] == "m=3" for words in body)
+
+
+def test_unknown_gate_on_the_plate_fails(tmp_path):
+    text = CELL.replace("XMcol top g_col col", "XMcol top g_new col")
+    with pytest.raises(SystemExit, match="g_new"):
+        balance(tmp_path, text)
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        balance(tmp_path, CELL.replace("mac_cell", "other_cell"))
