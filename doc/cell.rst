@@ -103,11 +103,16 @@ an nfet_g5v0d10v5, and every 1.8 V device sees at most vdd.
    * - XMrow, XMcol, XMgrp
      - nfet_g5v0d10v5
      - 0.6 / 0.5
-     - project switch size
-   * - XMdis
-     - nfet_01v8
+     - project switch size; XMrow and XMcol share their top-plate diffusion
+   * - XMdis, XMtwin
+     - nfet_01v8_lvt
      - 0.42 / 0.15
-     - minimum, because its channel loads the top plate of a weight-0 cell
+     - minimum; low Vt keeps the mid or twin node on the plate up to
+       15/16 vdd (section 5)
+   * - XMdisp, XMtwinp
+     - pfet_01v8
+     - 0.42 / 0.15
+     - minimum; joins the node above mid-rail, in the 6T's n-well
    * - XMmul
      - nfet_g5v0d10v5
      - 0.83 / 0.5
@@ -250,48 +255,72 @@ g_mul (discharge_mv, injection, ss_cold, sf and fs).
 5. Top plate parasitic
 ======================
 
-The parasitic Cpc of a weight-1 top plate holds the junctions and overlaps of
-the three switches and the discharge device, plus Cwire_top. A weight-0 cell
-adds the mid node and the channel of XMdis, which is on. Values are taken
-around vref and are given below (schematic, benches/injection.sp, figures
-cpc_ff and ctop_w0_ff).
+The top plate carries its unit and a parasitic Cpc: the drains and overlaps
+of the three switches, the mid node (weight 0) or its twin (weight 1) with
+the two devices that join it, and Cwire_top. Each of those nodes joins the
+plate through a low-Vt NMOS gated at vdd and a regular PMOS gated at 0 in
+parallel, so one of them conducts at every level from 0 to 15/16 vdd at every
+corner and the plate's capacitance hardly moves with its level. A low-Vt
+PMOS is not used because with its gate at vdd it leaks 40 nA from a weight-1
+plate at 15/16 vdd at ff_hot. Cpc is 5.25 fF at tt around vref, and the
+weight-0 plate equals the weight-1 plate (cpc_ff, ctop_w0_ff,
+benches/injection.sp, tt, schematic).
+
+The diffusions on the plate are drawn shared in pairs: XMrow with XMcol,
+XMdis with XMtwin, and XMdisp with XMtwinp. Their areas and perimeters are
+those of the kit's device generator for two fingers on one diffusion
+(0.087 um2 and 0.89 um for a 0.6 um 5 V device, 0.0693 um2 and 0.75 um for a
+0.42 um NMOS, 0.0609 um2 and 0.71 um for a 0.42 um PMOS). XMgrp keeps a
+diffusion of its own (0.174 um2, 1.78 um), and the sides away from the
+plate are unshared. The column-line balance copies these devices, so a
+layout that draws them differently must change the cell netlist first.
+
+The table below gives the plate with every switch open at vdd/2, the range
+of that capacitance over 1/16 to 15/16 of vdd against its value at vdd/2,
+and the same range with the regroup switch closed, as on X or Y during the
+SAR (c_one_ff, spread_one_pct and spread_on_pct, benches/plate.sp,
+schematic). The weight-0 plate is within 0.08 % of the weight-1 plate at
+every corner (weight_pct).
 
 .. list-table::
    :header-rows: 1
    :widths: 25 25 25 25
 
    * - Corner
-     - Cpc, weight 1
-     - extra, weight 0
-     - top plate, weight 1
+     - Plate at vdd/2
+     - Range, switches open
+     - Range, regroup closed
    * - tt
-     - 3.37 fF
-     - 1.63 fF
-     - 30.02 fF
+     - 31.91 fF
+     - 0.62 %
+     - 1.32 %
    * - ss_cold
-     - 3.52 fF
-     - 0.92 fF
-     - 30.17 fF
+     - 36.29 fF
+     - 1.20 %
+     - 2.32 %
    * - ff_hot
-     - 3.20 fF
-     - 1.60 fF
-     - 29.85 fF
+     - 27.68 fF
+     - 0.50 %
+     - 0.84 %
    * - sf
-     - 3.08 fF
-     - 1.40 fF
-     - 29.73 fF
+     - 31.32 fF
+     - 0.70 %
+     - 0.94 %
    * - fs
-     - 3.63 fF
-     - 0.78 fF
-     - 30.28 fF
+     - 32.07 fF
+     - 0.81 %
+     - 3.17 %
 
-At 0 V the weight-0 extra is larger, 2.2 fF at tt (c_mul_ff against c_row_ff
-with vrow = 0). Because this load depends on the weights, it cannot be
-balanced by a fixed load on the column line.
+With the regroup switch closed the range is wider at ss_cold and fs because
+its channel thins out above about 1.45 V, which X and Y do not reach there
+(Y ends at 1.43 V at full scale at ss_cold, ``column``). The cell before
+these changes, in the same bench, ranged over 7.7 % at tt, 7.3 % at ss_cold
+and 8.2 % at ff_hot, mostly a step of 1.5 fF where an NMOS alone let go of
+the twin node.
 
-The MIM unit stays at 26.6 fF in every corner, because the kit's continuous
-MIM model reads its area capacitance from the nominal parameter file, which
-the runner includes at every corner.
+The unit follows the kit's capacitor corner: 26.5 fF at tt, sf and fs,
+31.1 fF at ss_cold and 22.4 fF at ff_hot as a bottom-plate step of vref
+delivers it (unit_ff, benches/share.sp, schematic).
 
 6. Special cases
 ================
