@@ -21,10 +21,10 @@ Xarray row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13
 + g_row g_col g_grp g_mul g_rst rref vref vdd vss mac_array
 
 * ------------------------------------------------------------ reference row line
-* Charged to vref with the row drivers and floating from the end of cycle 1,
+* Charged to vref with the row drivers and floating from the end of cycle 0,
 * so a reference cell's row switch opens into the load that a signal cell's
 * opens into: a row line with 12 DAC units shared by 4 cells, 95 fF a cell.
-XMrref rref drv vref vss sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 ad=20 as=20 pd=81 ps=81 ; native, settles rref and 16 cells in the 5 ns of cycle 1
+XMrref rref drv vref vss sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 ad=20 as=20 pd=81 ps=81 ; native, settles rref and 16 cells in the 5 ns of cycle 0
 XMrref_dummy rref drv_b rref vss sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 ad=10 as=10 pd=41 ps=41 ; half of XMrref, takes back what XMrref leaves on rref
 XMdrv_n drv_b drv vss     vss     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF of dummy gate in 0.2 ns
 XMdrv_p drv_b drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 fF of dummy gate in 0.2 ns
