@@ -5,15 +5,16 @@ injection bench: opening charge of the row and mul switches on one cell
 
 * Weight-1 cells sit at several row levels and one weight-0 cell discharges
 * from 15/16 vdd, the slowest case.
-* Time 0 is the start of cycle 1: g_row opens at 15 ns, g_mul closes at 20 ns
-* and opens at 25 ns. The boosters are stood for by ramps through 300 ohm.
+* Time 0 is the start of cycle 1: g_row opens at 15 ns, mul_ph rises at 20 ns
+* and falls at 25 ns. The row booster is stood for by a ramp through 300 ohm.
+* g_mul comes from the column's own phase driver with the whole line as its
+* load, so its edges follow the corner as they do in the column.
 * A charge is counted on the whole node that later shares with the column,
 * so the weight-0 cell includes its mid node.
 
 .param vrow={vref}
-.param boost={1.85*vdd}
+.param boost={1.9*vdd}
 .param fall=1.25n
-.param rise=1n
 .param kick_row_fc=0
 .param kick_mul_fc=0
 .param kick_low_fc=0
@@ -27,13 +28,21 @@ Rvref vref_source vref 100
 Cvref vref vss 2p
 
 * ------------------------------------------------------------ gate lines
-* A linear fall of 1.25 ns has a 10-90 % time of 1 ns.
+* A linear fall of 1.25 ns has a 10-90 % time of 1 ns, as the booster gives.
 Vg_row g_row_drive 0 PWL(0 {boost} 15n {boost} {15n+fall} 0)
 Rg_row g_row_drive g_row 300
-Vg_mul g_mul_drive 0 PWL(0 0 20n 0 {20n+rise} {boost} 25n {boost} {25n+fall} 0)
-Rg_mul g_mul_drive g_mul 300
 Vg_off g_off 0 0
 Vwl wl 0 0
+
+* mul phase from the sequencer bridge, 100 ps edges behind 2 kohm
+Vmul_ph mul_drive 0 PWL(0 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0)
+Rmul_ph mul_drive mul_ph 2k
+Viso iso_b 0 {vdd}
+Xph_mul mul_ph iso_b g_mul vdd vdd vss phase_driver drive=0.5
+
+* the rest of the line: 58 mul gates and the wire of the column
+XMmul_rest vss g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 m=58 ; the other cells' mul devices, drains held at vss
+Cwire_g_mul g_mul vss 75f ; as in the column, 400 um of met2
 
 * ------------------------------------------------------------ cells
 * Row side: row line and 12 row-DAC units, floating. Column side: column
@@ -106,7 +115,8 @@ Iunit 0 unit      PWL(0 0 2n 0 2.1n 1u 12n 1u 12.1n 0)
 .meas tran unit_end   find v(unit) at=13n
 .meas tran ctop_ff    param='10/(cap1_end-cap1_start)'
 .meas tran ctop_w0_ff param='10/(cap0_end-cap0_start)'
-.meas tran cpc_ff     param='ctop_ff-10/(unit_end-unit_start)'
+.meas tran cu_ff      param='10/(unit_end-unit_start)'
+.meas tran cpc_ff     param='ctop_ff-cu_ff'
 
 * Weight-1 charges run from before the row opening to after the mul pulse,
 * so any coupling of g_mul into a weight-1 cell is counted too.
@@ -149,5 +159,9 @@ Iunit 0 unit      PWL(0 0 2n 0 2.1n 1u 12n 1u 12.1n 0)
 .meas tran mismatch_15_fc param='q_high_fc-mul_open_fc'
 .meas tran mismatch_worst_fc param='max(max(abs(mismatch_0_fc),abs(mismatch_5_fc)),
 + max(max(abs(mismatch_10_fc),abs(mismatch_15_fc)),abs(mismatch_fc)))'
+
+* In LSB at X: one LSB is Cu vref, and the SAR node holds 15 cells.
+.meas tran vref_v find v(vref) at=29.9n
+.meas tran mismatch_lsb param='15*mismatch_worst_fc/(cu_ff*vref_v)'
 
 .end

@@ -26,7 +26,7 @@ XMgrp top g_grp grp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 p
 
 * ------------------------------------------------------------ discharge
 XMdis   top qb    mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, its channel loads a weight-0 top plate
-XMmul   mid g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's
+XMmul   mid g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's at every corner, gate at vdd_drv
 XMclamp mid q     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds mid of a weight-1 cell at vss
 
 * ------------------------------------------------------------ weight-1 twin
@@ -36,8 +36,11 @@ XMtw18  twin vss  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * The mul device is wider than the row switch because the row switch opens
 * between two floating nodes and leaves more of its charge on the top plate
-* than a device of the same size opening against vss. At W = 0.6 um the mul
-* device leaves 0.71 fC against 0.83 to 0.94 fC from the row switch at tt.
+* than a device of the same size opening against vss. g_mul swings only to
+* vdd_drv, but its phase driver drops it in 0.2 ns against the booster's 1 ns,
+* so more of the smaller channel charge stays on the mid node. At W = 0.6 um
+* the mul device leaves 0.67 fC against 0.86 to 0.95 fC from the row switch
+* at tt.
 *
 * Without the clamp, the mul opening charge would take the floating mid node
 * of a weight-1 cell to about -0.3 V. The discharge device would then conduct

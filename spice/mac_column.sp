@@ -48,13 +48,14 @@ Xrow15 x60 x61 x62 x63 drv clear g_short row15 vdd_drv vss row_dac
 
 * ------------------------------------------------------------ phase drivers
 * drive=0.25 is enough for a booster input, the comparator clock and a
-* bottom-plate driver.
+* bottom-plate driver. g_mul needs no boost, because the mul device only ever
+* passes vss, so its phase driver drives the line itself.
 Xph_rst   rst_ph   iso_b rst_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_clear rst_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5 ; 16 clear devices and 60 fF of wire
 Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver drive=1 ; 500 fF of row-driver enables
 Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver drive=0.25
-Xph_mul   mul_ph   iso_b mul_in   vdd vdd_drv vss phase_driver drive=0.25
+Xph_mul   mul_ph   iso_b g_mul    vdd vdd_drv vss phase_driver drive=0.5 ; 64 mul gates and wire, 155 fF, falls in 0.2 ns at every corner
 Xph_col   col_ph   iso_b col_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_grp   grp_ph   iso_b grp_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_cmp   cmp_clk  iso_b cmp_clk_l vdd vdd_drv vss phase_driver drive=0.25
@@ -69,12 +70,12 @@ Xph_ry3   raise_y3 iso_b up_y3    vdd vdd_drv vss phase_driver drive=0.25
 Cwire_drv drv vss 60f ; wire estimate, 16 row DACs
 Cwire_clear clear vss 60f ; wire estimate, 16 row DACs
 Cwire_cmp_clk_l cmp_clk_l vss 5f ; wire estimate
+Cwire_g_mul g_mul vss 75f ; wire estimate, 400 um of met2 between neighbours, 0.18 fF/um
 
 * ------------------------------------------------------------ boosted gate lines
 Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=4  ; 7 resets and wire, about 30 fF
 Xbst_row   row_in   g_row   vdd_drv vss booster units=19 ; 80 row switches and wire, about 150 fF
 Xbst_short short_in g_short vdd_drv vss booster units=23 ; 64 short switches and 60 fF of wire
-Xbst_mul   mul_in   g_mul   vdd_drv vss booster units=19 ; 64 wider mul devices and wire, about 150 fF
 Xbst_col   col_in   g_col   vdd_drv vss booster units=19 ; 80 column switches and wire, about 150 fF
 Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=19 ; 80 regroup switches and wire, about 150 fF
 Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
