@@ -32,8 +32,8 @@ Xph_clear clear_ph iso_b clear    vdd vdd_drv 0 phase_driver drive=0.5
 Xph_row   row_ph   iso_b row_in   vdd vdd_drv 0 phase_driver drive=0.25
 Xph_drv   drv_ph   iso_b drv      vdd vdd_drv 0 phase_driver drive=1
 Xph_short short_ph iso_b short_in vdd vdd_drv 0 phase_driver drive=0.25
-Xbst_row   row_in   g_row   vdd_drv 0 booster units=19
-Xbst_short short_in g_short vdd_drv 0 booster units=23
+Xbst_row   row_in   g_row   vdd vdd_drv 0 booster units=19
+Xbst_short short_in g_short vdd vdd_drv 0 booster units=23
 Crow_rest   g_row   0 120f ; gates of the other rows' row switches
 Cshort_rest g_short 0 110f ; gates of the other rows' short switches and wire
 Cdrv_rest   drv     0 440f ; enables of the other 15 row DACs and wire

@@ -17,7 +17,7 @@ Viso     iso_b    0  {vdd}
 Vseq     seq      0  pwl 0 0 25n 0 25.1n {vdd}
 Rseq     seq      in 2k
 Xphase   in  iso_b  fire  vdd  vdd_drv  0  phase_driver drive=0.25
-Xboost   fire  g  vdd_drv  0  booster units=19
+Xboost   fire  g  vdd  vdd_drv  0  booster units=19
 Cline    g   0  150f
 
 * ----------------------------------------------------------------- staircase ---

@@ -73,11 +73,11 @@ Cwire_cmp_clk_l cmp_clk_l vss 5f ; wire estimate
 Cwire_g_mul g_mul vss 75f ; wire estimate, 400 um of met2 between neighbours, 0.18 fF/um
 
 * ------------------------------------------------------------ boosted gate lines
-Xbst_rst   rst_in   g_rst   vdd_drv vss booster units=4  ; 7 resets and wire, about 30 fF
-Xbst_row   row_in   g_row   vdd_drv vss booster units=19 ; 80 row switches and wire, about 150 fF
-Xbst_short short_in g_short vdd_drv vss booster units=23 ; 64 short switches and 60 fF of wire
-Xbst_col   col_in   g_col   vdd_drv vss booster units=19 ; 80 column switches and wire, about 150 fF
-Xbst_grp   grp_in   g_grp   vdd_drv vss booster units=19 ; 80 regroup switches and wire, about 150 fF
+Xbst_rst   rst_in   g_rst   vdd vdd_drv vss booster units=4  ; 7 resets and wire, about 30 fF
+Xbst_row   row_in   g_row   vdd vdd_drv vss booster units=19 ; 80 row switches and wire, about 150 fF
+Xbst_short short_in g_short vdd vdd_drv vss booster units=23 ; 64 short switches and 60 fF of wire
+Xbst_col   col_in   g_col   vdd vdd_drv vss booster units=19 ; 80 column switches and wire, about 150 fF
+Xbst_grp   grp_in   g_grp   vdd vdd_drv vss booster units=19 ; 80 regroup switches and wire, about 150 fF
 Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
 
 * ------------------------------------------------------------ SAR bottom plates
