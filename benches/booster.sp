@@ -2,15 +2,17 @@ booster bench: four line loads, cold start, steady firing, hold, drivers
 * ============================================================================
 * booster.sp   boosters for every line load, with their real drivers and loads
 * ============================================================================
-* vdd_drv is an ideal 1 ns ramp from 0 V at t = 0, standing for the power gate.
-* Each booster draws it through its own source, so its energy is integrated
-* alone. The plain line capacitors stand for the switch gates and their wire:
-* 150 fF (80 switches), 120 fF (64 switches), 30 fF (reset) and 20 fF (a
-* small line). The bottom-plate driver runs an 8-unit line from its phase
-* driver, with vref behind 100 ohm and 2 pF of decoupling. Three more phase
-* drivers have their own supplies: the one feeding the 150 fF booster, one on
-* a 500 fF line (the row-DAC enable) and one on a 20 fF line (comparator
-* clock). A phase driver at drive=1 runs a 100 fF line for the delay.
+* vdd_drv is an ideal 1 ns ramp from 0 V at t = 0, standing for the power gate,
+* while vdd is up from the start. Each booster draws both through sources of
+* its own, so its energy is integrated alone. The plain line capacitors stand
+* for the switch gates and their wire: 150 fF (80 switches), 120 fF (64
+* switches), 30 fF (reset) and 20 fF (a small line). The mul line is its phase
+* driver on 64 mul gates and the column's wire estimate. The bottom-plate
+* driver runs an 8-unit line from its phase driver, with vref behind 100 ohm
+* and 2 pF of decoupling. Three more phase drivers have their own supplies:
+* the one feeding the 150 fF booster, one on a 500 fF line (the row-DAC
+* enable) and one on a 20 fF line (comparator clock). A phase driver at
+* drive=1 runs a 100 fF line for the delay.
 
 .csparam supply={vdd}
 .csparam vref_nominal={vref}
@@ -22,12 +24,20 @@ Vb150    drv_150   0  pwl 0 0 1n {vdd}
 Vb120    drv_120   0  pwl 0 0 1n {vdd}
 Vb30     drv_30    0  pwl 0 0 1n {vdd}
 Vb20     drv_20    0  pwl 0 0 1n {vdd}
+Va150    vdd_150   0  {vdd}
+Va120    vdd_120   0  {vdd}
+Va30     vdd_30    0  {vdd}
+Va20     vdd_20    0  {vdd}
 Vpb_a    vdd_pb    0  {vdd}
 Vpb_d    drv_pb    0  pwl 0 0 1n {vdd}
 Vp500_a  vdd_p500  0  {vdd}
 Vp500_d  drv_p500  0  pwl 0 0 1n {vdd}
 Vp20_a   vdd_p20   0  {vdd}
 Vp20_d   drv_p20   0  pwl 0 0 1n {vdd}
+Vmul_a   vdd_mul   0  {vdd}
+Vmul_d   drv_mul   0  pwl 0 0 1n {vdd}
+Vbp_a    vdd_bp    0  {vdd}
+Vbp_d    drv_bp    0  pwl 0 0 1n {vdd}
 Viso     iso_b     0  {vdd}
 Vref     vref_src  0  {vref}
 Rref     vref_src  vref  100
@@ -47,28 +57,34 @@ Rseqbp   seq  in_bp   2k
 Rseq100  seq  in_100  2k
 Rseq500  seq  in_500  2k
 Rseq20l  seq  in_20l  2k
+Rseqmul  seq  in_mul  2k
 
 * ------------------------------------------------------------------ boosters ---
 Xp150    in_150  iso_b  fire_150  vdd_pb  drv_pb  0  phase_driver drive=0.25
-Xb150    fire_150  g150  drv_150  0  booster units=19
+Xb150    fire_150  g150  vdd_150  drv_150  0  booster units=19
 Cline150 g150  0  150f
 
 Xp120    in_120  iso_b  fire_120  vdd  drv_pd  0  phase_driver drive=0.25
-Xb120    fire_120  g120  drv_120  0  booster units=15
+Xb120    fire_120  g120  vdd_120  drv_120  0  booster units=15
 Cline120 g120  0  120f
 
 Xp30     in_30   iso_b  fire_30   vdd  drv_pd  0  phase_driver drive=0.25
-Xb30     fire_30   g30   drv_30   0  booster units=4
+Xb30     fire_30   g30   vdd_30   drv_30   0  booster units=4
 Cline30  g30   0  30f
 
 Xp20     in_20   iso_b  fire_20   vdd  drv_pd  0  phase_driver drive=0.25
-Xb20     fire_20   g20   drv_20   0  booster units=3
+Xb20     fire_20   g20   vdd_20   drv_20   0  booster units=3
 Cline20  g20   0  20f
+
+* ------------------------------------------------------------------ mul line ---
+Xpmul    in_mul  iso_b  g_mul  vdd_mul  drv_mul  0  phase_driver drive=0.5
+XMmul    0  g_mul  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 m=64 ; the 64 mul devices of the column
+Cwire_g_mul g_mul  0  75f  ; as in the column
 
 * --------------------------------------------------------- bottom-plate line ---
 * g_up is tied to raise, as in the column.
-Xpbp     in_bp   iso_b  raise     vdd  drv_pd  0  phase_driver drive=0.25
-Xbp      raise   raise  bp  vref  drv_pd  0  bp_driver
+Xpbp     in_bp   iso_b  raise     vdd_bp  drv_bp  0  phase_driver drive=0.25
+Xbp      raise   raise  bp  vref  drv_bp  0  bp_driver
 Xunits   bp  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=8
 Cwire_bp bp    0  32f  ; wire estimate, 15 % bottom-plate parasitic
 
@@ -101,13 +117,14 @@ meas tran t_lo_f when v(g150)=lo fall=1 from=185n > /dev/null
 
 * one frame of supply charge around the steady firing
 meas tran charge integ i(Vb150) from=175n to=335n > /dev/null
+meas tran charge_a integ i(Va150) from=175n to=335n > /dev/null
 
 let level_v = level
 let first_level_v = first_v
 let rise_ns = (t_hi_r - t_lo_r)*1e9
 let fall_ns = (t_lo_f - t_hi_f)*1e9
 let droop_mv = (held - late)*1e3
-let energy_pj = -charge*supply*1e12
+let energy_pj = -(charge + charge_a)*supply*1e12
 print level_v first_level_v rise_ns fall_ns droop_mv energy_pj
 
 * the other loads: level, fall and energy
@@ -129,15 +146,18 @@ meas tran f_lo20  when v(g20)=lo20   fall=1 from=185n > /dev/null
 meas tran q120 integ i(Vb120) from=175n to=335n > /dev/null
 meas tran q30  integ i(Vb30)  from=175n to=335n > /dev/null
 meas tran q20  integ i(Vb20)  from=175n to=335n > /dev/null
+meas tran q120_a integ i(Va120) from=175n to=335n > /dev/null
+meas tran q30_a  integ i(Va30)  from=175n to=335n > /dev/null
+meas tran q20_a  integ i(Va20)  from=175n to=335n > /dev/null
 let level_120_v = level120
 let level_30_v = level30
 let level_20_v = level20
 let fall_120_ns = (f_lo120 - f_hi120)*1e9
 let fall_30_ns = (f_lo30 - f_hi30)*1e9
 let fall_20_ns = (f_lo20 - f_hi20)*1e9
-let energy_120_pj = -q120*supply*1e12
-let energy_30_pj = -q30*supply*1e12
-let energy_20_pj = -q20*supply*1e12
+let energy_120_pj = -(q120 + q120_a)*supply*1e12
+let energy_30_pj = -(q30 + q30_a)*supply*1e12
+let energy_20_pj = -(q20 + q20_a)*supply*1e12
 let energy_overhead_pj = energy_20_pj
 print level_120_v fall_120_ns energy_120_pj
 print level_30_v fall_30_ns energy_30_pj
@@ -158,6 +178,26 @@ end
 let bp_low_mv = bp_low*1e3
 let bp_settle_ns = (t_settled - t_raise)*1e9
 print bp_low_mv bp_settle_ns
+
+* bottom-plate driver energy for one raise, drivers and gates only
+meas tran qbp_a integ i(Vbp_a) from=175n to=335n > /dev/null
+meas tran qbp_d integ i(Vbp_d) from=175n to=335n > /dev/null
+let bp_energy_pj = -(qbp_a + qbp_d)*supply*1e12
+print bp_energy_pj
+
+* mul line: 10-90 % edges and the energy of one frame
+let hi_mul = 0.9*supply
+let lo_mul = 0.1*supply
+meas tran m_lo_r when v(g_mul)=lo_mul rise=2 > /dev/null
+meas tran m_hi_r when v(g_mul)=hi_mul rise=2 > /dev/null
+meas tran m_hi_f when v(g_mul)=hi_mul fall=2 > /dev/null
+meas tran m_lo_f when v(g_mul)=lo_mul fall=2 > /dev/null
+meas tran qm_a integ i(Vmul_a) from=175n to=335n > /dev/null
+meas tran qm_d integ i(Vmul_d) from=175n to=335n > /dev/null
+let mul_rise_ps = (m_hi_r - m_lo_r)*1e12
+let mul_fall_ps = (m_lo_f - m_hi_f)*1e12
+let energy_mul_pj = -(qm_a + qm_d)*supply*1e12
+print mul_rise_ps mul_fall_ps energy_mul_pj
 
 * phase driver at drive=1: input half swing to 90 % of the 100 fF line
 let hi_100 = 0.9*supply

@@ -99,6 +99,16 @@ def bottom_plate(low_mv, points):
             f"191n {VREF} 192n 0)")
 
 
+def mul_line(rise, fall, charge_pc):
+    """g_mul with linear edges, the second pulse at 180.2 ns, and a supply draw."""
+    edges = [(0, 0), (20.2, 0), (20.2 + rise, VDD), (30.2, VDD), (30.2 + fall, 0),
+             (180.2, 0), (180.2 + rise, VDD), (190.2, VDD), (190.2 + fall, 0)]
+    volts = " ".join(f"{t:.4f}n {v}" for t, v in edges)
+    milliamps = charge_pc / 1.1
+    draw = f"0 0 185n 0 185.1n {milliamps}m 186.1n {milliamps}m 186.2n 0"
+    return f"Vstand_mul g_mul 0 pwl({volts})\nIstand_mul drv_mul 0 pwl({draw})"
+
+
 RINGING = [(1.0, 0), (2.0, 1.0), (2.5, 0)]
 
 STANDINS = {
@@ -108,6 +118,7 @@ STANDINS = {
     "Xb20": line("g20", "drv_20", 3.0, 3.0, rise=1.0, fall=0.75, charge_pc=0.2),
     "Xpbp": "* raise comes with the bottom-plate stand-in",
     "Xbp": bottom_plate(0.3, RINGING),
+    "Xpmul": mul_line(rise=0.3, fall=0.2, charge_pc=0.4),
 }
 
 
@@ -132,6 +143,7 @@ def test_booster_figures_read_back(tmp_path):
         "level_20_v": 3.0, "fall_20_ns": 0.6, "energy_20_pj": 0.2 * VDD,
         "energy_overhead_pj": 0.2 * VDD,
         "bp_low_mv": 0.3, "bp_settle_ns": 2.25,
+        "mul_rise_ps": 240, "mul_fall_ps": 160, "energy_mul_pj": 0.4 * VDD,
     }
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.02), name
@@ -139,9 +151,11 @@ def test_booster_figures_read_back(tmp_path):
 
 def test_slow_rise_and_fast_fall_kept_apart(tmp_path):
     slow_rise = line("g150", "drv_150", 3.3, 3.3, rise=2.0, fall=0.5, charge_pc=1.1)
-    found = booster_bench(tmp_path, Xb150=slow_rise)
+    found = booster_bench(tmp_path, Xb150=slow_rise, Xpmul=mul_line(rise=0.2, fall=0.6, charge_pc=0.4))
     assert found["rise_ns"] == pytest.approx(1.6, rel=0.02)
     assert found["fall_ns"] == pytest.approx(0.4, rel=0.02)
+    assert found["mul_rise_ps"] == pytest.approx(160, rel=0.02)
+    assert found["mul_fall_ps"] == pytest.approx(480, rel=0.02)
 
 
 def test_bottom_plate_settles_at_last_entry_either_way(tmp_path):
@@ -153,6 +167,11 @@ def test_bottom_plate_settles_at_last_entry_either_way(tmp_path):
 def test_dead_line_fails(tmp_path):
     with pytest.raises(SystemExit):
         booster_bench(tmp_path, Xb150="Vdead g150 0 0")
+
+
+def test_dead_mul_line_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        booster_bench(tmp_path, Xpmul="Vdead g_mul 0 0")
 
 
 def test_unsettled_bottom_plate_fails(tmp_path):
