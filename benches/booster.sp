@@ -99,7 +99,7 @@ Xp20l    in_20l  iso_b  line20    vdd_p20   drv_p20   0  phase_driver drive=0.25
 Cline20l line20   0  20f
 
 .control
-tran 5p 430n
+tran 20p 430n
 
 * levels of the 150 fF line
 meas tran first_v find v(g150) at=28n > /dev/null

@@ -58,6 +58,11 @@ def test_worst_level_in_either_order(tmp_path, baseline, low, high):
                   abs(baseline["mismatch_fc"])]
     assert found["mismatch_worst_fc"] == pytest.approx(max(candidates), abs=0.005)
 
+    # one LSB at X is Cu vref, 26.6 fF x 0.9 V at tt, shared by 15 cells
+    assert found["cu_ff"] == pytest.approx(26.6, rel=0.01)
+    assert found["vref_v"] == pytest.approx(0.9, abs=0.001)
+    assert found["mismatch_lsb"] == pytest.approx(15 * max(candidates) / (26.6 * 0.9), rel=0.02)
+
 
 def test_measure_on_missing_node_fails(tmp_path):
     text, count = re.subn(r"find v\(xmul\.top\)(\s+)at=29\.9n", r"find v(xmul.tpo)\1at=29.9n",

@@ -1,0 +1,311 @@
+# ============================================================================
+# peak.py   peak terminal voltages of every device against its rating
+# ============================================================================
+"""Largest terminal voltages of every MOSFET and MIM capacitor in a run.
+
+The peak bench writes every node of the column to a binary raw file. This
+script flattens the column's netlist, finds each kit device and its terminal
+nodes, and prints peak.overstress_count and peak.worst_margin_v. The log names
+the worst device and counts the devices over their rating by type.
+"""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_PREFIX = "sky130_fd_pr__"
+GROUND = {"0", "gnd"}
+
+# ----------------------------------------------------------------- ratings ---
+# Operating voltages where the kit's SPICE models are valid, from the SkyWater
+# SKY130 PDK documentation, Device Details, one section for each device type.
+# gate is the V_GS range, also applied to gate-drain and gate-body; drain is
+# the V_DS range; junction is the reverse end of the V_BS range, applied to
+# both junctions. A MIM capacitor has one figure across its plates.
+
+
+@dataclass(frozen=True)
+class Rating:
+    section: str
+    gate: float = 0.0
+    drain: float = 0.0
+    junction: float = 0.0
+    plates: float = 0.0
+
+
+RATINGS = {
+    "nfet_01v8":      Rating("1.8V NMOS FET", gate=1.95, drain=1.95, junction=1.95),
+    "nfet_01v8_lvt":  Rating("1.8V low-VT NMOS FET", gate=1.95, drain=1.95, junction=1.95),
+    "pfet_01v8":      Rating("1.8V PMOS FET", gate=1.95, drain=1.95, junction=1.95),
+    "pfet_01v8_hvt":  Rating("1.8V high-VT PMOS FET", gate=1.95, drain=1.95, junction=1.95),
+    "pfet_01v8_lvt":  Rating("1.8V low-VT PMOS FET", gate=1.95, drain=1.95, junction=1.95),
+    "nfet_g5v0d10v5": Rating("5.0V/10.5V NMOS FET", gate=5.5, drain=11.0, junction=5.5),
+    "pfet_g5v0d10v5": Rating("5.0V/10.5V PMOS FET", gate=5.5, drain=11.0, junction=5.5),
+    "nfet_05v0_nvt":  Rating("5.0V native NMOS FET", gate=5.5, drain=5.5, junction=5.5),
+    "nfet_03v3_nvt":  Rating("3.0V native NMOS FET", gate=3.3, drain=3.3, junction=3.3),
+    "cap_mim_m3_1":   Rating("MiM Capacitor", plates=5.0),
+}
+QUANTITIES = ("vgs", "vgd", "vds", "vgb", "junction")
+LIMIT_OF = {"vgs": "gate", "vgd": "gate", "vds": "drain", "vgb": "gate", "junction": "junction"}
+
+
+class PeakError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------- netlist ---
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+
+
+def logical_lines(text):
+    """Join continuation lines and drop comments, lower-cased as ngspice reads them."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise PeakError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return [line.lower() for line in lines]
+
+
+def parse_netlist(paths):
+    """Subcircuits and top-level instances of the given files."""
+    subckts, top, current = {}, [], None
+    for path in paths:
+        text = Path(path).read_text()
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                if current is not None:
+                    raise PeakError(f"{path}: .subckt {words[1]} inside {current.name}")
+                ports = [word for word in words[2:] if "=" not in word]
+                current = Subckt(words[1], ports)
+                subckts[current.name] = current
+            elif words[0] == ".ends":
+                if current is None:
+                    raise PeakError(f"{path}: .ends with no .subckt")
+                current = None
+            elif words[0].startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                if len(nodes) < 2:
+                    raise PeakError(f"{path}: instance {words[0]} has no subcircuit")
+                instance = (words[0], nodes[:-1], nodes[-1])
+                (current.instances if current else top).append(instance)
+        if current is not None:
+            raise PeakError(f"{path}: .subckt {current.name} is not closed")
+    return subckts, top
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    terminals: list
+
+
+def flatten(subckts, top, instance):
+    """Every kit device under the named top-level instance, with global node names."""
+    found = [item for item in top if item[0] == instance]
+    if not found:
+        raise PeakError(f"no top-level instance {instance}")
+    name, nodes, target = found[0]
+    devices = []
+
+    def walk(path, subckt_name, actual):
+        if subckt_name not in subckts:
+            raise PeakError(f"{path}: subcircuit {subckt_name} is not in the netlist")
+        subckt = subckts[subckt_name]
+        if len(actual) != len(subckt.ports):
+            raise PeakError(f"{path}: {len(actual)} nodes for the {len(subckt.ports)} ports of {subckt_name}")
+        mapping = dict(zip(subckt.ports, actual))
+
+        def resolve(node):
+            if node in GROUND:
+                return "0"
+            return mapping.get(node, f"{path}.{node}")
+
+        for child, child_nodes, child_target in subckt.instances:
+            child_path = f"{path}.{child}"
+            resolved = [resolve(node) for node in child_nodes]
+            if child_target.startswith(KIT_PREFIX):
+                devices.append(Device(child_path, child_target[len(KIT_PREFIX):], resolved))
+            else:
+                walk(child_path, child_target, resolved)
+
+    walk(name, target, ["0" if node in GROUND else node for node in nodes])
+    return devices
+
+
+# ---------------------------------------------------------------- raw file ---
+
+def read_raw(path):
+    """Node voltages of an ngspice binary raw file, keyed by node name."""
+    data = Path(path).read_bytes()
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise PeakError(f"{path}: not a binary raw file")
+    start = data.index(marker) + len(marker)
+    header = data[:start].decode("ascii", "replace").splitlines()
+    count = points = None
+    names = []
+    for index, line in enumerate(header):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise PeakError(f"{path}: complex data, not a transient")
+        elif line.startswith("Variables:"):
+            if count is None:
+                raise PeakError(f"{path}: variables listed before their count")
+            names = [entry.split()[1].lower() for entry in header[index + 1:index + 1 + count]]
+    if not count or not points or len(names) != count:
+        raise PeakError(f"{path}: header incomplete")
+    size = 8 * count * points
+    if len(data) - start < size:
+        raise PeakError(f"{path}: {points} points announced, fewer stored")
+    values = np.frombuffer(data[start:start + size], dtype="<f8").reshape(points, count)
+    voltages = {}
+    for column, name in enumerate(names):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match:
+            voltages[match.group(1)] = values[:, column]
+        elif "(" not in name and name != "time":
+            voltages[name] = values[:, column]
+    if not np.all(np.isfinite(values)):
+        raise PeakError(f"{path}: values that are not numbers")
+    return voltages, points
+
+
+# ------------------------------------------------------------------- peaks ---
+
+def voltage(voltages, node, points, device):
+    if node == "0":
+        return np.zeros(points)
+    if node not in voltages:
+        raise PeakError(f"{device.path}: node {node} is not in the raw file")
+    return voltages[node]
+
+
+def device_peaks(device, voltages, points):
+    """Largest value of each quantity over the run."""
+    if device.model not in RATINGS:
+        raise PeakError(f"{device.path}: no rating for {KIT_PREFIX}{device.model}")
+    wave = [voltage(voltages, node, points, device) for node in device.terminals]
+    if device.model.startswith("cap_"):
+        if len(wave) != 2:
+            raise PeakError(f"{device.path}: a capacitor has two terminals, not {len(wave)}")
+        return {"plates": float(np.max(np.abs(wave[0] - wave[1])))}
+    if len(wave) != 4:
+        raise PeakError(f"{device.path}: a MOSFET has four terminals, not {len(wave)}")
+    drain, gate, source, body = wave
+    # a junction is reverse biased when the n side is above the p side
+    sign = 1.0 if device.model.startswith("nfet") else -1.0
+    reverse = np.maximum(sign * (source - body), sign * (drain - body))
+    return {"vgs": float(np.max(np.abs(gate - source))),
+            "vgd": float(np.max(np.abs(gate - drain))),
+            "vds": float(np.max(np.abs(drain - source))),
+            "vgb": float(np.max(np.abs(gate - body))),
+            "junction": float(np.max(reverse))}
+
+
+def margins(device, peaks):
+    """Rating minus peak for each quantity; negative is over the rating."""
+    rating = RATINGS[device.model]
+    if "plates" in peaks:
+        return {"plates": rating.plates - peaks["plates"]}
+    return {quantity: getattr(rating, LIMIT_OF[quantity]) - peaks[quantity] for quantity in QUANTITIES}
+
+
+def judge(devices, voltages, points):
+    rows = []
+    for device in devices:
+        peaks = device_peaks(device, voltages, points)
+        margin = margins(device, peaks)
+        quantity = min(margin, key=margin.get)
+        rows.append((device, peaks, margin, quantity))
+    if not rows:
+        raise PeakError("no devices to judge")
+    over = [row for row in rows if row[2][row[3]] < 0]
+    worst = min(rows, key=lambda row: row[2][row[3]])
+    return rows, over, worst
+
+
+def highest(over, count=20):
+    """The overstressed devices with the highest peak, highest first."""
+    return sorted(over, key=lambda row: row[1][row[3]], reverse=True)[:count]
+
+
+def summary(rows, over, worst, supply):
+    lines = [f"supply peak {supply:.3f} V", "",
+             f"{'type':16s} {'count':>5s} {'over':>5s} {'worst margin (V)':>17s}  worst quantity"]
+    models = sorted({row[0].model for row in rows})
+    for model in models:
+        group = [row for row in rows if row[0].model == model]
+        low = min(group, key=lambda row: row[2][row[3]])
+        count_over = sum(1 for row in over if row[0].model == model)
+        lines.append(f"{model:16s} {len(group):5d} {count_over:5d} {low[2][low[3]]:17.3f}  "
+                     f"{low[3]} of {low[0].path}")
+    device, peaks, margin, quantity = worst
+    rating = RATINGS[device.model]
+    lines += ["", f"worst device: {device.path} ({KIT_PREFIX}{device.model}), {quantity} "
+                  f"{peaks[quantity]:.3f} V against {peaks[quantity] + margin[quantity]:.3f} V "
+                  f"(Device Details, {rating.section})"]
+    if over:
+        lines.append("highest peaks over a rating:")
+        lines += [f"  {row[0].path:40s} {row[0].model:16s} {row[3]:8s} {row[1][row[3]]:.3f} V"
+                  for row in highest(over)]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/peak.raw, else peak.raw)")
+    parser.add_argument("--instance", default="xcolumn", help="top-level instance to judge")
+    parser.add_argument("--supply", default="vdd", help="node of the supply")
+    parser.add_argument("netlist", nargs="*", help="SPICE files (default spice/*.sp and the column bench)")
+    args = parser.parse_args(argv)
+    raw = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "peak.raw"
+    files = args.netlist or sorted(str(path) for path in (ROOT / "spice").glob("*.sp")) + [
+        str(ROOT / "benches" / "column_bench.inc")]
+    try:
+        subckts, top = parse_netlist(files)
+        devices = flatten(subckts, top, args.instance.lower())
+        voltages, points = read_raw(raw)
+        if args.supply not in voltages:
+            raise PeakError(f"supply node {args.supply} is not in the raw file")
+        supply = float(np.max(voltages[args.supply]))
+        rows, over, worst = judge(devices, voltages, points)
+    except (OSError, PeakError) as error:
+        sys.stderr.write(f"peak: {error}\n")
+        return 1
+    print(summary(rows, over, worst, supply))
+    print(f"devices = {len(rows)}")
+    print(f"overstress_count = {len(over)}")
+    print(f"worst_margin_v = {worst[2][worst[3]]:.4f}")
+    if over:
+        # how far the circuit itself drives an overstressed device past its supply
+        top = highest(over, 1)[0]
+        print(f"overstress_above_supply_v = {top[1][top[3]] - supply:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+# ============================================================================
+# test_peak.py   peak terminal voltages against known waveforms
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mactools import ngrun, peak
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "tests" / "cases" / "peak_block.sp"
+
+
+def write_raw(path, nodes, points=3):
+    """An ngspice binary raw file with time and the given node waveforms."""
+    names = ["time"] + list(nodes)
+    header = ["Title: peak test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{'time' if name == 'time' else f'v({name})'}\t"
+               f"{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    columns = [np.linspace(0, 1e-9, points)] + [np.broadcast_to(np.asarray(value, float), points)
+                                                 for value in nodes.values()]
+    body = np.column_stack(columns).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    return path
+
+
+def judge(tmp_path, nodes, capsys):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **nodes})
+    code = peak.main(["--raw", str(raw), "--instance", "xtop", str(BLOCK)])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    return code, {key: float(value) for key, value in figures.items()}, out
+
+
+QUIET = {"d": 0.0, "g": 0.0, "b": 0.0, "top": 0.0, "xtop.local": 0.0}
+
+
+# ------------------------------------------------------------ known answers
+
+def test_quiet_block_has_full_margin(tmp_path, capsys):
+    code, found, _ = judge(tmp_path, QUIET, capsys)
+    assert code == 0
+    assert found["devices"] == 3
+    assert found["overstress_count"] == 0
+    assert found["worst_margin_v"] == pytest.approx(1.95)
+
+
+def test_drain_over_the_1v8_rating(tmp_path, capsys):
+    code, found, out = judge(tmp_path, {**QUIET, "d": [0.0, 2.2, 0.5]}, capsys)
+    assert code == 0
+    assert found["overstress_count"] == 1
+    assert found["worst_margin_v"] == pytest.approx(1.95 - 2.2)
+    assert "xtop.xinner.xmn" in out.split("worst device:")[1]
+
+
+def test_pmos_junction_reverse_bias_is_body_above_diffusion(tmp_path, capsys):
+    # body 6 V over both diffusions at 0 V: reverse for the PMOS, forward for the NMOS
+    nodes = {**QUIET, "b": 6.0, "g": 3.0}
+    code, found, out = judge(tmp_path, nodes, capsys)
+    pmos = next(line for line in out.splitlines() if line.startswith("pfet_g5v0d10v5"))
+    nmos = next(line for line in out.splitlines() if line.startswith("nfet_01v8"))
+    assert float(pmos.split()[3]) == pytest.approx(5.5 - 6.0)
+    assert "junction of xtop.xinner.xmp" in pmos
+    # the NMOS fails on its gate, never on a forward junction
+    assert "junction" not in nmos and float(nmos.split()[3]) == pytest.approx(1.95 - 3.0)
+
+
+def test_mim_plates(tmp_path, capsys):
+    code, found, out = judge(tmp_path, {**QUIET, "top": [0.0, 5.6, 0.0]}, capsys)
+    assert found["overstress_count"] == 1
+    assert found["worst_margin_v"] == pytest.approx(5.0 - 5.6)
+    assert "xtop.xinner.xc" in out.split("worst device:")[1]
+
+
+@pytest.mark.parametrize("drain, plates", [(2.05, 5.3), (2.25, 5.1)])
+def test_worst_device_in_either_order(tmp_path, capsys, drain, plates):
+    code, found, out = judge(tmp_path, {**QUIET, "d": drain, "top": plates}, capsys)
+    assert found["overstress_count"] == 2
+    nmos, mim = 1.95 - drain, 5.0 - plates
+    assert found["worst_margin_v"] == pytest.approx(min(nmos, mim))
+    named = "xtop.xinner.xmn" if nmos < mim else "xtop.xinner.xc"
+    assert named in out.split("worst device:")[1]
+
+
+@pytest.mark.parametrize("drain", [1.97, 2.3])
+def test_overstress_measured_from_the_supply(tmp_path, capsys, drain):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.98, **QUIET, "d": drain})
+    peak.main(["--raw", str(raw), "--instance", "xtop", str(BLOCK)])
+    out = capsys.readouterr().out
+    assert "overstress_count = 1" in out
+    assert f"overstress_above_supply_v = {drain - 1.98:.4f}" in out
+
+
+# ------------------------------------------------------------ bad inputs
+
+def test_missing_node_fails(tmp_path, capsys):
+    nodes = dict(QUIET)
+    del nodes["xtop.local"]
+    code, _, _ = judge(tmp_path, nodes, capsys)
+    assert code == 1
+
+
+def test_truncated_raw_fails(tmp_path, capsys):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **QUIET})
+    raw.write_bytes(raw.read_bytes()[:-8])
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", str(BLOCK)]) == 1
+
+
+def test_missing_raw_fails(tmp_path):
+    assert peak.main(["--raw", str(tmp_path / "none.raw"), "--instance", "xtop", str(BLOCK)]) == 1
+
+
+def test_device_without_rating_fails(tmp_path, capsys):
+    netlist = tmp_path / "nokit.sp"
+    netlist.write_text(BLOCK.read_text().replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nokit_fet"))
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **QUIET})
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", str(netlist)]) == 1
+
+
+def test_unknown_instance_fails(tmp_path, capsys):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **QUIET})
+    assert peak.main(["--raw", str(raw), "--instance", "xnone", str(BLOCK)]) == 1
+
+
+# ------------------------------------------------------------ through ngspice
+
+def test_node_names_match_ngspice(tmp_path, capsys):
+    deck = tmp_path / "block.sp"
+    deck.write_text(BLOCK.read_text().replace(".param vd=0 vg=0 vb=0 vtop=0",
+                                              ".param vd=2.3 vg=1.0 vb=0 vtop=0"))
+    ngrun.run(deck, "tt", tmp_path / "run")
+    code = peak.main(["--raw", str(tmp_path / "run" / "peak.raw"), "--instance", "xtop", str(BLOCK)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "overstress_count = 1" in out
+    assert "worst_margin_v = -0.35" in out
