@@ -44,8 +44,10 @@ The cell's ports are listed below in subcircuit order.
      - word line, vdd level
    * - bl, blb
      - bit lines
-   * - g_row, g_col, g_grp, g_mul
-     - boosted gate lines, 0 V to about 1.85 vdd
+   * - g_row, g_col, g_grp
+     - boosted gate lines, 0 V to about 1.9 vdd
+   * - g_mul
+     - mul gate line, 0 V to vdd_drv, from a phase driver
    * - vdd, vss
      - always-on supply and ground
 
@@ -162,90 +164,104 @@ charge on every top plate while the row side (row line and 12 row-DAC units,
 about 380 fF) still floats at the cell's level. A weight-1 cell keeps it. A
 weight-0 cell loses it when it discharges in cycle 3 and takes the opening
 charge of the mul device instead. The two must be equal, so that every top
-plate carries the same charge as the reference column.
+plate carries the same charge as the reference column. The charge of a
+weight-0 cell is counted on its top plate and mid node together, since both
+share with the column afterwards.
 
-A mul device of the row switch's size leaves only 0.71 fC against 0.83 to
-0.94 fC from the row switch at tt, because it opens against vss, while the
-row switch opens between two floating nodes. The mul device is therefore
-0.83 um wide. The charge of a weight-0 cell is counted on its top plate and
-mid node together, since both share with the column afterwards.
+g_mul has no booster. Its phase driver (drive=0.5) swings it to vdd_drv and
+drops it in about 0.2 ns at every corner, while g_row falls from 1.9 vdd in
+about 1 ns. The mul device's channel charge is smaller at a gate drive of vdd,
+but the fast fall leaves a larger share of it on the mid node, and the two
+nearly cancel. The mul device therefore stays 0.83 um wide. The twin device
+XMtw5 copies its drain. A mul device of the row switch's size leaves only
+0.67 fC against 0.86 to 0.95 fC from the row switch (injection, tt). Widths
+of 0.82 um and 0.84 um gave a worst mismatch over the corners of 0.073 and
+0.078 LSB, against 0.072 LSB at 0.83 um (the same bench with the mul width
+changed).
 
-benches/injection.sp measures both charges with the gate lines falling in
-1 ns (10-90 %) from 1.85 vdd through 300 ohm. Each cell's capacitance is
-found in place from a 2 fC calibration pulse. The opening steps at tt are
-given below (schematic).
+benches/injection.sp drives g_row with a linear fall of 1.25 ns (1 ns from
+10 % to 90 %) from 1.9 vdd through 300 ohm, as the booster gives it. g_mul
+comes from the column's phase driver, fed through 2 kohm with 100 ps edges and
+loaded by the 58 other mul gates and the line's 75 fF of wire. Each cell's
+capacitance is found in place from a 2 fC calibration pulse, and the bench
+measures the unit (cu_ff) and vref (vref_v) itself. mismatch_worst_fc is the
+largest difference over the row levels 0, 5/16, 10/16 and 15/16 vdd and vref.
+One LSB at X is Cu vref and X holds 15 cells, so the bench prints the worst
+difference as mismatch_lsb = 15 mismatch_worst_fc / (Cu vref). The results
+are given below (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 22 13 13 13 13 13 13
 
-   * - Figure
-     - Value
-     - Run
-   * - row_open_mv, row at 0 V
-     - -27.2 mV
-     - injection, tt, vrow = 0
+   * - Figure (injection.sp)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - Limit
    * - row_open_mv, row at vref
-     - -30.9 mV
-     - injection, tt
-   * - row_open_mv, row at 15/16 vdd
-     - -29.1 mV
-     - injection, tt, vrow = 15/16 vdd
-   * - mul_open_mv
-     - -27.1 mV (-0.883 fC)
-     - injection, tt
-   * - mismatch_fc at vref
-     - -0.046 fC
-     - injection, tt
+     - -29.8
+     - -23.8
+     - -37.1
+     - -26.6
+     - -27.6
+     -
+   * - mul_open_fc
+     - -0.881
+     - -0.756
+     - -0.987
+     - -0.795
+     - -0.759
+     -
+   * - mismatch_fc, row at vref
+     - -0.073
+     - -0.076
+     - -0.036
+     - -0.043
+     - -0.073
+     -
    * - mismatch_worst_fc
-     - 0.056 fC
-     - injection, tt
+     - 0.073
+     - 0.102
+     - 0.107
+     - 0.048
+     - 0.097
+     -
+   * - cu_ff
+     - 26.6
+     - 31.3
+     - 22.5
+     - 26.6
+     - 26.6
+     -
+   * - mismatch_lsb
+     - 0.046
+     - 0.060
+     - 0.072
+     - 0.033
+     - 0.067
+     - 0.1
+   * - discharge_mv
+     - 0.0001
+     - 0.0095
+     - 0.0019
+     - 0.0000
+     - 0.0012
+     - 0.1
 
-mismatch_worst_fc is the largest difference over the row levels 0, 5/16,
-10/16 and 15/16 vdd and vrow, and must stay within 0.1 fC at tt. The corners
-are given below (schematic, benches/injection.sp).
+The worst level is vref at tt, 0 V at ff_hot and sf, 5/16 vdd at ss_cold and
+10/16 vdd at fs, because the row switch's own charge changes with the level
+by up to 0.16 fC (ff_hot) while the mul device's does not. The match depends
+on the mul line's fall. An ideal ramp at vdd level in place of the phase
+driver, falling in 0.1 ns or in 0.6 ns from 0 to 100 %, raised the worst
+difference at ff_hot to 0.18 fC and 0.17 fC, against 0.10 to 0.13 fC for
+falls of 0.2 ns to 0.4 ns (row line from 1.85 vdd, 0.83 um mul device).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Corner
-     - row_open_mv
-     - mul_open_fc
-     - mismatch_fc
-     - mismatch_worst_fc
-   * - tt
-     - -30.9
-     - -0.883
-     - -0.046
-     - 0.056
-   * - ss_cold
-     - -27.3
-     - -0.820
-     - -0.005
-     - 0.101
-   * - ff_hot
-     - -34.4
-     - -0.927
-     - -0.099
-     - 0.115
-   * - sf
-     - -27.5
-     - -0.767
-     - -0.051
-     - 0.063
-   * - fs
-     - -27.7
-     - -0.843
-     - 0.003
-     - 0.122
-
-The match depends on the two gate lines falling alike. With both falls at
-0.64 ns the worst difference at tt grows to 0.13 fC, and with both at 1.6 ns
-to 0.11 fC.
-
-A weight-0 cell discharges from 15/16 vdd to within 0.01 mV in the 5 ns of
-g_mul (discharge_mv, injection, ss_cold, sf and fs).
+discharge_mv is the top plate of a weight-0 cell that starts at 15/16 vdd,
+read just before g_mul falls. With its gate at vdd_drv the mul device still
+empties the cell within 0.01 mV in the 5 ns window at ss_cold, sf and fs.
 
 5. Top plate parasitic
 ======================

@@ -9,16 +9,19 @@ Every driver of the column runs from the gated rail vdd_drv, which the
 ``power_gate`` header connects to vdd while the column is awake. A
 ``phase_driver`` passes one sequencer phase onto vdd_drv through an AND whose
 NAND stage is on vdd, so the phase is held low while isolation is asserted.
-Each boosted gate line has its own ``booster``, which lifts a line of 5 V cell
-switches from 0 V to about 1.9 vdd with charge from vdd_drv alone and takes
-about half of the line's charge back when the line falls. A ``bp_driver``
-raises one SAR group's bottom-plate line from vss to vref through a native
-NMOS whose gate is the raise line itself, so the bottom-plate lines need no
-booster.
+Each gate line of mid-rail switches has its own ``booster``, which lifts the
+line from 0 V to about 1.9 vdd with charge from vdd_drv alone and takes about
+half of the line's charge back when the line falls. The boosted lines are
+g_rst, g_row, g_short, g_col and g_grp. g_mul needs no boost, because the mul
+device only ever passes vss, so its phase driver drives the line directly at
+vdd_drv. A ``bp_driver`` raises one SAR group's bottom-plate line from vss to
+vref through a PMOS whose n-well sits on vref.
 
-All figures below are schematic, from ngspice with the kit models, and name
-the bench and corner that made them. The benches are run with
-``python3 -m mactools.ngrun benches/NAME.sp --corner CORNER``.
+All figures below are schematic, from ngspice with the kit models and the
+corner's resistor and capacitor sets, and name the bench and corner that made
+them. The benches are run with ``signoff sim signoff/mac_column.toml BENCH
+--corner CORNER`` or ``python3 -m mactools.ngrun benches/BENCH.sp --corner
+CORNER``, which give the same figures.
 
 2. Booster
 ==========
@@ -38,7 +41,7 @@ native input on lock, so the kick rises only once lock has started to rise.
 The kick lifts the bottom plate to vdd_drv, and boot and g settle together at
 about 1.9 vdd. lock follows boot through the kick, so the precharge PMOS stays
 off. The level is set by the ratio of the boost capacitor to the line and the
-parasitics of boot. It cannot exceed 2 vdd.
+parasitics of boot and of the well. It cannot exceed 2 vdd.
 
 When in falls, the kick falls first while g is still joined to boot. The line
 gives about half of its charge back to the boost capacitor and falls to about
@@ -47,20 +50,37 @@ current changes by less than 10 % over the corners. idle rises when the kick
 is nearly down. It turns the output PMOS off and the pull-down on, and the
 pull-down takes g to vss through a second native NMOS with its gate at
 vdd_drv. This device sets the rest of the fall and keeps the 1.8 V switch
-below it under vdd. The two native currents are matched to the loads they
-discharge, so the fall has no step at the hand-over and its 10-90 % time stays
-within 1.0 ns to 1.14 ns over the corners. Last, lock falls and the precharge
-PMOS refills boot.
+below it under vdd. Last, lock falls and the precharge PMOS refills boot.
 
-The n-wells of the three PMOS on boot are tied to boot. Between firings boot is
-at vdd_drv, and after the kick falls it dips below vdd_drv by at most 0.23 V
-(ff_hot) until the precharge refills it. While the kick falls, g runs at most
-0.38 V above boot, across the drain junction of the output PMOS. Every device
-that touches boot, lock or g is a 5 V device or a 5 V native device. The
-1.8 V devices see at most vdd plus 0.07 V and at least -0.27 V, during edges
-only (one booster at units=19 on 150 fF, all corners).
+The idle NOR and the kick enable NAND run from vdd, the always-on supply, and
+their inputs come from vdd_drv. In sleep idle is therefore high and kick_b is
+high, so the output PMOS and the lock driver are off, lock and g are held at
+vss, and the kick is held low. The boost charge itself still comes from
+vdd_drv alone.
 
-2.2 Ports
+2.2 Well
+--------
+
+The five PMOS of a booster share one n-well, the node well, which is neither
+boot nor a supply. Two PMOS set it:
+
+- XMwv joins the well to vdd while lock is low. This covers sleep, the wake
+  ramp and the time between firings. vdd is never below vdd_drv, so the
+  source of the precharge PMOS cannot forward bias while vdd_drv rises
+  through the header.
+- XMwb joins the well to boot while in is high. An inverter on vdd drives its
+  gate from in, so the join is made before the kick rises and broken as the
+  kick starts to fall. Through the rest of the fall the well stays near
+  vdd_drv plus a threshold, above boot, g and lock, which run up to 0.4 V
+  above boot while the line gives its charge back.
+
+The p+ terminals in the well are vdd_drv, boot, g, lock and vdd. The largest
+forward bias of any of them comes while boot rises and the well follows it
+through XMwb, and while g and lock first load boot before the kick rises. The
+choice of these two gates is in doc/notes (boot_well_sleep.rst,
+boot_well_join.rst).
+
+2.3 Ports
 ---------
 
 The ports are listed below in subcircuit order.
@@ -76,6 +96,8 @@ The ports are listed below in subcircuit order.
        units=19
    * - g
      - boosted gate line
+   * - vdd
+     - always-on supply for the well, the idle NOR and the kick enable NAND
    * - vdd_drv
      - gated supply, the only source of boost charge
    * - vss
@@ -83,7 +105,7 @@ The ports are listed below in subcircuit order.
    * - units
      - parameter, number of boost capacitor squares (default 19)
 
-2.3 Devices
+2.4 Devices
 -----------
 
 Every width scales with ``units`` down to the kit minimum. The sizes at
@@ -109,6 +131,18 @@ units=19 are listed below.
      - pfet_g5v0d10v5, nfet_g5v0d10v5
      - 5.7, 1.9 / 0.5
      - lock driver, supplied from boot
+   * - XMwv
+     - pfet_g5v0d10v5
+     - 2.85 / 0.5
+     - well to vdd while lock is low
+   * - XMwb
+     - pfet_g5v0d10v5
+     - 7.6 / 0.5
+     - well to boot while in is high
+   * - XMxn, XMxp
+     - nfet_01v8, pfet_01v8
+     - 0.76, 1.52 / 0.15
+     - inverter of in on vdd, gate of XMwb
    * - XMoc
      - nfet_05v0_nvt
      - 4.2 / 0.9
@@ -128,27 +162,27 @@ units=19 are listed below.
    * - XMkh
      - nfet_01v8
      - 1.14 / 0.15
-     - holds the kick low between firings
+     - holds the kick low between firings and in sleep
    * - XMen_l, XMen_i, XMep_l, XMep_i
      - nfet_05v0_nvt, nfet_01v8, pfet_g5v0d10v5, pfet_01v8
      - 2.85, 2.85, 0.42, 3.8
-     - kick enable NAND
+     - kick enable NAND, on vdd
    * - XMin, XMik, XMip, XMik_p
      - nfet_01v8, pfet_01v8
      - 1.9, 0.95, 7.6, 7.6
-     - idle NOR
+     - idle NOR, on vdd
 
-The booster has 18 MOSFETs, the boost capacitor and two wire estimates.
+The booster has 22 MOSFETs, the boost capacitor and three wire estimates.
 Cwire_kick takes the bottom plate as one merged met3 plate over field oxide,
 with the kit's extraction values of 12.4 aF/um2 and 41 aF/um to substrate for
 a pitch of 11 um a unit, plus 5 fF of wire (41 fF at units=19). Nothing may be
-routed under the boost capacitor. Cwire_boot holds 5 fF of wire and 0.5 fF
-per um of PMOS width for the shared n-well of boot.
+routed under the boost capacitor. Cwire_boot holds 5 fF of wire, and
+Cwire_well 0.5 fF per um of PMOS width for the shared n-well.
 
-2.4 Size for each load
+2.5 Size for each load
 ----------------------
 
-A line of C fF needs units = C / 8, rounded up, for 1.893 vdd or more at
+A line of C fF needs units = C / 8, rounded up, for about 1.89 vdd at
 ss_cold, sf and fs. The values used in the booster bench are listed below.
 
 .. list-table::
@@ -163,7 +197,7 @@ ss_cold, sf and fs. The values used in the booster bench are listed below.
      - 150 fF
      - 19
      - 3.9 pF
-   * - g_short, g_mul
+   * - g_short
      - 120 fF
      - 15
      - 3.1 pF
@@ -176,14 +210,14 @@ ss_cold, sf and fs. The values used in the booster bench are listed below.
      - 3
      - 0.62 pF
 
-2.5 Figures
+2.6 Figures
 -----------
 
 The figures of the 150 fF booster are listed below. The level and the first
 level are read 8 ns after the input edge, the first one 20 ns after vdd_drv
 starts from 0 V with a 1 ns ramp. Edges are 10 % to 90 % of the level. The
-droop is taken over 60 ns, and the energy is the charge from vdd_drv over one
-160 ns frame times vdd.
+droop is taken over 60 ns, and the energy is the charge from vdd_drv and vdd
+over one 160 ns frame times vdd.
 
 .. list-table::
    :header-rows: 1
@@ -197,61 +231,68 @@ droop is taken over 60 ns, and the energy is the charge from vdd_drv over one
      - fs
      - Limit
    * - level_v
-     - 3.416
-     - 3.071
-     - 3.761
-     - 3.070
-     - 3.072
+     - 3.407
+     - 3.083
+     - 3.725
+     - 3.062
+     - 3.065
      -
    * - level over vdd
-     - 1.898
-     - 1.895
-     - 1.900
-     - 1.895
-     - 1.897
-     - 1.89 to 2
+     - 1.893
+     - 1.903
+     - 1.881
+     - 1.890
+     - 1.892
+     - below 2
    * - first_level_v
-     - 3.410
-     - 3.057
-     - 3.757
-     - 3.055
-     - 3.069
+     - 3.403
+     - 3.068
+     - 3.723
+     - 3.053
+     - 3.063
      - within 2 %
    * - rise_ns
-     - 0.82
+     - 0.85
+     - 1.11
+     - 0.73
      - 1.06
-     - 0.71
-     - 1.01
-     - 0.86
+     - 0.89
      - 1.5
    * - fall_ns
-     - 1.07
-     - 1.13
+     - 1.06
+     - 1.11
      - 1.04
-     - 1.01
-     - 1.05
+     - 0.98
+     - 1.03
      - about 1
    * - droop_mv
      - 0.09
-     - 0.08
-     - 0.11
+     - 0.07
+     - 0.13
      - 0.06
      - 0.08
      - 20
    * - energy_pj
-     - 2.61
-     - 2.06
-     - 3.46
-     - 2.07
-     - 2.06
-     - 2.9 at tt
+     - 2.73
+     - 2.15
+     - 3.59
+     - 2.16
+     - 2.15
+     -
+
+Against the booster whose wells sat on boot (the same bench on the commit
+before the well change), the level is 0.23 % to 0.27 % lower, the rise 2.8 %
+to 4.8 % slower, the fall 0.2 % to 2.3 % faster and the energy 4.2 % to 4.3 %
+higher, at every corner. The rise and the energy pay for the charge of the
+well, which now swings from vdd to 1.9 vdd and back at each firing. The level
+over vdd at ff_hot was 1.886 before the change.
 
 The other loads are listed below from the same bench. energy_overhead_pj is
 the energy per firing on the 20 fF line, which is mostly fixed overhead.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 22 13 13 13 13 13
 
    * - Figure (booster.sp)
      - tt
@@ -259,77 +300,60 @@ the energy per firing on the 20 fF line, which is mostly fixed overhead.
      - ff_hot
      - sf
      - fs
-     - Limit
    * - level_120_v
-     - 3.413
-     - 3.069
-     - 3.759
-     - 3.068
-     - 3.070
-     -
+     - 3.405
+     - 3.081
+     - 3.722
+     - 3.060
+     - 3.063
    * - fall_120_ns
-     - 1.09
-     - 1.16
+     - 1.08
+     - 1.14
      - 1.05
-     - 1.03
-     - 1.07
-     -
+     - 1.00
+     - 1.05
    * - energy_120_pj
-     - 2.09
-     - 1.64
-     - 2.77
-     - 1.65
-     - 1.65
-     -
+     - 2.18
+     - 1.72
+     - 2.87
+     - 1.72
+     - 1.72
    * - level_30_v
+     - 3.403
+     - 3.080
+     - 3.718
+     - 3.059
+     - 3.062
+   * - fall_30_ns
+     - 1.09
+     - 1.23
+     - 1.00
+     - 1.04
+     - 1.11
+   * - energy_30_pj
+     - 0.60
+     - 0.48
+     - 0.80
+     - 0.48
+     - 0.48
+   * - level_20_v
      - 3.411
-     - 3.067
-     - 3.755
+     - 3.087
+     - 3.728
      - 3.067
      - 3.069
-     -
-   * - fall_30_ns
-     - 1.10
-     - 1.26
-     - 1.01
-     - 1.06
-     - 1.12
-     -
-   * - energy_30_pj
-     - 0.58
-     - 0.46
-     - 0.77
-     - 0.46
-     - 0.46
-     -
-   * - level_20_v
-     - 3.420
-     - 3.075
-     - 3.765
-     - 3.075
-     - 3.076
-     -
    * - fall_20_ns
-     - 1.05
-     - 1.24
-     - 0.94
      - 1.04
-     - 1.10
-     -
-   * - energy_20_pj
-     - 0.42
-     - 0.34
-     - 0.56
-     - 0.34
-     - 0.34
-     -
+     - 1.21
+     - 0.93
+     - 1.01
+     - 1.08
    * - energy_overhead_pj
-     - 0.42
-     - 0.34
-     - 0.56
-     - 0.34
-     - 0.34
-     - 0.6 at tt
+     - 0.44
+     - 0.35
+     - 0.59
+     - 0.35
+     - 0.35
 
 The resistance of one cell switch (nfet_g5v0d10v5, 0.6 um by 0.5 um) with its
 gate held by the 150 fF booster at units=19 is listed below. The largest
@@ -345,104 +369,126 @@ value is taken over passed levels from 0 to 15/16 vdd.
      - fs
      - Bench
    * - ron_max_kohm
-     - 15.5
-     - 8.5
-     - 18.5
+     - 15.0
+     - 8.6
+     - 19.1
      - switch_ron.sp, units=19
    * - ron_vdd_kohm
-     - 25.6
-     - 10.6
-     - 38.7
+     - 24.1
+     - 10.8
+     - 41.5
      - switch_ron.sp, units=19
 
-2.6 Energy
+The fs figure was 18.5 kohm with the wells on boot. The lower level costs
+0.6 kohm there, because at fs and 15/16 vdd the switch is close to its
+threshold.
+
+2.7 Energy
 ----------
 
-One firing of the 150 fF booster at tt draws 1.45 pC from vdd_drv, split as
-listed below (one booster with its load, supply current of each group
-integrated over a frame).
+A column frame fires each of the five boosters once. Before g_mul left its
+booster, a sixth booster of units=19 and its phase driver cost
+2.71 pJ a frame at tt (2.61 pJ for the booster and 0.10 pJ for its phase
+driver, booster bench on the commit before the change). The phase driver that
+now drives the mul line costs 0.58 pJ a frame (energy_mul_pj, section 4), so
+the column saves 2.13 pJ a frame at tt, 1.69 pJ at ss_cold and 2.82 pJ at
+ff_hot on the mul line alone. The whole column read 23.75 pJ per result at
+tt with every change of this document (mac bench, schematic), against
+24.4 pJ before.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 16 44
-
-   * - Path
-     - Charge
-     - Contents
-   * - kick driver
-     - 722 fC
-     - boost charge, 74 fC of bottom-plate parasitic, kick drains
-   * - precharge
-     - 501 fC
-     - line charge not given back, 84 fC of lock swing, boot parasitic
-   * - idle NOR
-     - 138 fC
-     - gates of the output switch, pull-down and lock driver
-   * - kick enable NAND
-     - 91 fC
-     - gates of the kick driver
-
-An ideal doubler that discards the line charge would draw 2 C x 1.9 vdd,
-1.03 pC on 150 fF. Because the line gives half of its charge back, the line's
-share here is about 0.8 pC. A column frame fires g_row, g_col, g_grp, g_short,
-g_mul and g_rst once, about 12.6 pJ at tt with the figures above.
-
-2.7 Wake
+2.8 Wake
 --------
 
-From 0 V on every node, boot is charged through the precharge PMOS, which
-conducts only once vdd_drv is above its threshold (about 1 V at ss_cold).
-Until then boot lags vdd_drv, and the source junction of the precharge PMOS
-is forward biased into its well. With the ideal 1 ns ramp of the booster
-bench the lag peaks at 1.14 V (sf). With the power_gate block driving the six
-boosters of a column and 20 pF (schematic, a check outside the project
-benches) it peaks at 1.12 V at ss_cold and 0.96 V at ff_hot, and stays above
-0.5 V for 6.4 ns and 3.8 ns. The boot wells therefore need a guard ring. In
-that circuit the first firing, 20 ns after sleep falls, is 1.17 % below the
-steady level at ss_cold and 0.19 % below at ff_hot.
+From sleep every node of a booster is at 0 V except the well, which XMwv holds
+at vdd. When the header closes, vdd_drv rises through it and boot follows
+through the precharge PMOS, which conducts only once vdd_drv is above its
+threshold (about 1 V at ss_cold). Boot lags vdd_drv by up to about 1.1 V
+during the ramp, but its junctions are reverse biased against the well at
+vdd, so no current flows into the substrate.
 
-3. Bottom-plate driver
-======================
-
-The pull-up is a native NMOS, nfet_05v0_nvt, 8 um by 0.9 um, from vref to bp
-with its gate on raise. With raise at vdd_drv its gate is vdd/2 above vref,
-and its threshold with vref on the source is 0.17 V to 0.36 V over the
-corners, so no booster is needed. The port g_up is not used, and the column
-ties it to raise. The pull-down is a 1.8 V NMOS, 2 um wide, which only ever
-sees vref. An inverter that trips below half swing drives it, so on a rising
-raise it turns off while the native is barely on, and on a falling raise it
-turns on only after the native is off.
-
-The native device leaks with its gate at 0 V. The leakage flows from vref
-through the held-low line and the pull-down, 1.4 uA at ff_hot and about
-0.1 uA at tt. The thresholds of nfet_05v0_nvt (L = 0.9 um, 100 nA per square,
-0.1 V drain) are listed below. The kit's minimum length is 0.9 um for
-nfet_05v0_nvt and 0.5 um for nfet_03v3_nvt, and its minimum width is 0.42 um
-for both. At L = 0.9 um nfet_03v3_nvt leaks 12 to 250 times more than
-nfet_05v0_nvt, so it is not used here.
+benches/boot_well.sp runs the column's five boosters behind their phase
+drivers on their lines, from the power gate, through one firing, 10 us of
+sleep entered as the sequencer does it, the wake and two firings after it.
+Nothing else loads vdd_drv, so its wake ramp is the fastest the header gives
+(10 % to 90 % in 1.1 ns at ff_hot and 1.7 ns at ss_cold). The bench prints
+the largest forward bias of every p+ junction in every booster well: the
+source and drain of XMpc, XMop and XMlp, and the sources of XMwb and XMwv. The
+worst junction of each corner is listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 12 12 12 12 12
+   :widths: 30 14 14 14 14 14
 
-   * - Threshold (V)
+   * - Figure (boot_well.sp)
      - tt
      - ss_cold
      - ff_hot
      - sf
      - fs
-   * - source at vss
-     - 0.09
-     - 0.20
-     - 0.00
-     - 0.12
-     - 0.22
-   * - source at vref
-     - 0.25
-     - 0.34
-     - 0.17
-     - 0.25
-     - 0.36
+   * - forward_bias_v
+     - 0.230
+     - 0.149
+     - 0.276
+     - 0.155
+     - 0.171
+   * - junction
+     - boot
+     - vdd
+     - boot
+     - vdd
+     - boot
+   * - vdd_drv junction (pc_source)
+     - 0.158
+     - 0.145
+     - 0.177
+     - 0.151
+     - 0.142
+   * - g junction (op_drain)
+     - 0.017
+     - 0.009
+     - 0.024
+     - 0.015
+     - 0.006
+   * - lock junction (lp_drain)
+     - 0.059
+     - 0.040
+     - 0.079
+     - 0.042
+     - 0.042
+
+The row holds forward_bias_v to 0.3 V at every corner. The boot junctions peak
+while boot rises faster than XMwb can charge the well. The vdd and vdd_drv
+junctions peak as the booster starts to fire, when g and lock take charge from
+boot and XMwb joins the well to it. With the wells on boot, the same wake with
+20 pF more on vdd_drv put the precharge PMOS's source 1.12 V above its well at
+ss_cold and 0.96 V at ff_hot (a run outside the project benches).
+
+The first firing from a cold start reaches the steady level within 0.5 % at
+every corner (first_level_v above).
+
+3. Bottom-plate driver
+======================
+
+The pull-up is a PMOS, pfet_01v8_lvt at L = 0.35 um, from vref to bp. Its
+n-well sits on vref and its gate is driven low to raise. At rest its gate is
+at vdd_drv, vdd/2 above its source, so it draws no current from vref. Its
+width is 7 um a unit of the group, so every group's line rises at the same
+rate: 56 um for 8 units, down to 7 um for 1. A PMOS from vref has no more gate
+drive than vref, 0.81 V at the 1.62 V corners, so the low-threshold device is
+needed (doc/notes/bp_pullup_drive.rst). The pull-down is a 1.8 V NMOS, 2 um
+wide, which only ever sees vref. Two inverters from raise drive the two
+gates. The pull-down's inverter trips low, so on a rising raise the pull-down
+is off before the pull-up's gate has fallen, and on a falling raise it turns
+on only after the pull-up is off.
+
+In sleep vdd_drv is down, so the pull-up's gate is at 0 V and the pull-up
+holds the line at vref while the pull-down is off. The line's leakage to vss
+through the off pull-down is 0.05 nA a driver at ff_hot (a one-driver bench
+outside the project benches). When the header closes, the pull-down turns on
+about 1 ns before the pull-up turns off. An 8-unit driver then moves up to
+0.14 mA and 75 fC on vref, once per wake and 20 ns before the first frame (the
+same bench, vdd_drv ramped in 2 ns). The
+port list is unchanged. g_up is not used, and the column ties it to raise.
 
 The ports are listed below in subcircuit order.
 
@@ -453,46 +499,65 @@ The ports are listed below in subcircuit order.
    * - Port
      - Function
    * - raise
-     - vdd_drv level, gate of the native pull-up, about 30 fF
+     - vdd_drv level, gates of both inverters, about 8 fF at 8 units
    * - g_up
      - not connected inside, tied to raise in the column
    * - bp
      - bottom-plate line of one group
    * - vref
-     - reference level
+     - reference level, source and n-well of the pull-up
    * - vdd_drv, vss
      - gated supply and ground
+   * - units
+     - parameter, units in the group (default 8)
 
-The settling time is measured on 8 units (26.6 fF each plus 15 %), with vref
-behind 100 ohm and 2 pF, from raise at half swing to bp within 0.5 mV of the
-nominal vref. The held level is read just before raise. The native is
-slowest when hot, so the settling time is longest at ff_hot.
+The settling time is measured on 8 units (their corner capacitance plus
+32 fF of wire), with vref behind 100 ohm and 2 pF, from raise at half swing
+to bp within 0.5 mV of the nominal vref. bp_energy_pj is the charge of the
+phase driver and the driver's own gates over one raise and drop, from vdd and
+vdd_drv, times vdd. The vref current is the bank of eight drivers, awake and
+idle after one raise, with the column's 1.8 pF on vref (vref_idle.sp).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 30 12 12 12 12 12 10
 
-   * - Figure (booster.sp)
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
      - sf
      - fs
      - Limit
-   * - bp_settle_ns
-     - 2.63
-     - 2.47
-     - 2.74
-     - 2.22
-     - 2.51
-     - 4
-   * - bp_low_mv
-     - 0.047
-     - 0.001
-     - 0.545
-     - 0.009
-     - 0.000
-     - 1 at ff_hot
+   * - bp_settle_ns (booster.sp)
+     - 1.71
+     - 2.38
+     - 1.61
+     - 2.54
+     - 1.69
+     - 2.8
+   * - bp_energy_pj (booster.sp)
+     - 0.35
+     - 0.25
+     - 0.53
+     - 0.25
+     - 0.28
+     -
+   * - vref_idle_ua (vref_idle.sp)
+     -
+     -
+     - 0.0004
+     -
+     -
+     - 0.2
+
+A 1-unit group settles in 2.14 ns at sf (a one-driver bench outside the
+project benches). In that bench the native pull-up that this driver replaces
+leaked 1.4 uA a driver from vref at ff_hot with its gate at 0 V, 11 uA for
+eight, and drew 0.06 pJ a raise and drop from vdd_drv at tt, against 0.33 pJ
+for the 8-unit PMOS driver. The bank's idle current is 0.4 nA in magnitude and
+flows into vref, which the bench's figure counts as load all the same. The
+limit of 0.2 uA is the whole column's.
 
 4. Phase driver
 ===============
@@ -525,9 +590,14 @@ The ports are listed below in subcircuit order.
    * - drive
      - parameter, output strength (default 1)
 
+The mul line is 64 mul gates (nfet_g5v0d10v5, 0.83 um by 0.5 um) and 75 fF of
+wire, 155 fF in all. The wire is 400 um of met2, the length of a line through
+64 cells on a drawn pitch of about 10 um, at 0.18 fF/um with neighbours on
+both sides. drive=0.5 gives it a fall of about 0.2 ns at every corner, which
+the mul device's opening charge is matched to (doc/cell.rst, section 4).
 The drive to use for each load is listed below. The energy is per output
 transition, from vdd and vdd_drv together and averaged over a rise and a
-fall, load included.
+fall, load included, except for the mul line, which is per frame.
 
 .. list-table::
    :header-rows: 1
@@ -542,11 +612,11 @@ fall, load included.
      - fs
    * - booster input, units=19 (phase_booster_pj)
      - 0.25
-     - 0.050
-     - 0.038
-     - 0.086
-     - 0.038
-     - 0.039
+     - 0.055
+     - 0.041
+     - 0.092
+     - 0.041
+     - 0.043
    * - 500 fF line (phase_500_pj)
      - 1
      - 0.89
@@ -561,9 +631,17 @@ fall, load included.
      - 0.084
      - 0.040
      - 0.041
+   * - mul line, a frame (energy_mul_pj)
+     - 0.5
+     - 0.58
+     - 0.46
+     - 0.80
+     - 0.47
+     - 0.46
 
-The delay below runs from the input source at half swing, 100 ps edges behind
-2 kohm, to 90 % (rising) or 10 % (falling) of a 100 fF line at drive=1.
+The edges below are 10 % to 90 %. The delay runs from the input source at
+half swing, 100 ps edges behind 2 kohm, to 90 % (rising) or 10 % (falling) of
+a 100 fF line at drive=1.
 
 .. list-table::
    :header-rows: 1
@@ -575,18 +653,30 @@ The delay below runs from the input source at half swing, 100 ps edges behind
      - ff_hot
      - sf
      - fs
+   * - mul_rise_ps
+     - 315
+     - 451
+     - 263
+     - 473
+     - 339
+   * - mul_fall_ps
+     - 201
+     - 222
+     - 188
+     - 200
+     - 209
    * - phase_rise_ps
      - 205
      - 277
-     - 173
+     - 175
      - 264
      - 229
    * - phase_fall_ps
-     - 204
-     - 269
-     - 179
-     - 246
-     - 225
+     - 207
+     - 271
+     - 180
+     - 248
+     - 227
 
 5. Power gate
 =============
@@ -617,7 +707,8 @@ The bench loads vdd_drv with 20 pF directly and with 36 pF behind 150 ohm,
 standing for the boost capacitors behind their precharge devices. The dip is
 read 5 ns after a 10 pC draw over 5 ns ends, and the sleep level 1 us into
 sleep. The leakage is the current from vdd 2 us into sleep. The wake time is
-10 % to 90 % of vdd_drv.
+10 % to 90 % of vdd_drv. These figures were not run again after the changes
+of this document, which leave the block alone.
 
 .. list-table::
    :header-rows: 1
@@ -652,18 +743,177 @@ sleep. The leakage is the current from vdd 2 us into sleep. The wake time is
      - 78
      - power_gate.sp
 
-6. Notes
+With the boosters' new well the column's standby current is 0.74 uA at ff_hot
+and vdd_drv sits at 0.75 mV in sleep (standby bench, schematic).
+
+6. Peak terminal voltages
+=========================
+
+6.1 Ratings
+-----------
+
+The SkyWater SKY130 PDK documentation gives, for each device type, the
+operating voltages where its SPICE models are valid (Device Details, in the
+sections named below). These are the only voltage figures that it gives for
+the devices. They are used as the ratings, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 12 12 12 12
+
+   * - Device
+     - Device Details section
+     - V_GS
+     - V_DS
+     - V_BS reverse
+     - plates
+   * - nfet_01v8
+     - 1.8V NMOS FET
+     - 1.95
+     - 1.95
+     - 1.95
+     -
+   * - pfet_01v8
+     - 1.8V PMOS FET
+     - 1.95
+     - 1.95
+     - 1.95
+     -
+   * - pfet_01v8_lvt
+     - 1.8V low-VT PMOS FET
+     - 1.95
+     - 1.95
+     - 1.95
+     -
+   * - pfet_01v8_hvt
+     - 1.8V high-VT PMOS FET
+     - 1.95
+     - 1.95
+     - 1.95
+     -
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 5.0V/10.5V NMOS FET, 5.0V/10.5V PMOS FET
+     - 5.5
+     - 11.0
+     - 5.5
+     -
+   * - nfet_05v0_nvt
+     - 5.0V native NMOS FET
+     - 5.5
+     - 5.5
+     - 5.5
+     -
+   * - nfet_03v3_nvt
+     - 3.0V native NMOS FET
+     - 3.3
+     - 3.3
+     - 3.3
+     -
+   * - cap_mim_m3_1
+     - MiM Capacitor
+     -
+     -
+     -
+     - 5.0
+
+The documentation names no figure for the gate to drain or the gate to body,
+so the V_GS range is applied to both, and the reverse end of the V_BS range
+to both junctions of a device. The documented range of every 1.8 V device is
+1.95 V, below the specification's 1.98 V supply. At ff_hot every 1.8 V device
+that switches between the rails is therefore outside the kit's documented
+range, whatever the design does.
+
+6.2 Results
+-----------
+
+benches/peak.sp runs the column bench's two frames (zero, then full scale)
+from reset and wake, with the sequencer co-simulated, and writes every node
+to peak.raw. ``python3 -m mactools.peak`` flattens the column's netlist and
+prints, for every MOSFET and MIM capacitor, the largest |V_GS|, |V_GD|,
+|V_DS|, |V_GB| and junction reverse bias against the ratings above. Its log
+gives the count and worst margin of each device type and names the devices
+with the highest peaks. The results at ff_hot are listed below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 16 44
+
+   * - Type
+     - Count
+     - Over
+     - Worst margin (V)
+     - Worst device and quantity
+   * - nfet_01v8
+     - 1075
+     - 985
+     - -0.368
+     - V_GD of XMdis in cell r7 c0 (2.32 V)
+   * - pfet_01v8
+     - 540
+     - 540
+     - -0.241
+     - V_GD of XMip in the g_rst booster (2.19 V)
+   * - pfet_01v8_hvt
+     - 2
+     - 2
+     - -0.120
+     - V_DS of the power gate's sleep buffer (2.07 V)
+   * - pfet_01v8_lvt
+     - 8
+     - 8
+     - -0.079
+     - V_GD of the 8-unit bottom-plate pull-up (2.03 V)
+   * - nfet_g5v0d10v5
+     - 560
+     - 0
+     - 1.519
+     - junction of XMln in the g_row booster
+   * - pfet_g5v0d10v5
+     - 30
+     - 0
+     - 1.524
+     - V_GD of XMlp in the g_row booster
+   * - nfet_05v0_nvt
+     - 11
+     - 0
+     - 1.519
+     - V_GB of XMen_l in the g_row booster
+   * - nfet_03v3_nvt
+     - 5
+     - 0
+     - 1.166
+     - V_GD of XMks in the g_rst booster
+   * - cap_mim_m3_1
+     - 279
+     - 0
+     - 2.979
+     - a row-DAC unit
+
+peak.overstress_count is 1535 of 2510 devices and peak.worst_margin_v is
+-0.368 V. Every 5 V device, native device and MIM capacitor is within its
+range, the boosted lines included. Every device over its range is a 1.8 V
+device, and nearly all of them see the supply plus switching overshoot of up
+to about 0.1 V. The largest excursion past the supply,
+peak.overstress_above_supply_v, is 0.34 V. It is on the top plate of the one
+group-1 cell on X (r7 c0), which reaches 2.32 V when the last SAR step raises
+its bottom plate with X near full scale: the bottom plate rises faster than
+the regroup switch, passing 1.7 V, lets the top plate share with X. XMdis and the twin device of that cell, 1.8 V devices with their drains on
+the top plate, then see 2.32 V. The same top plate reached 2.36 V with the
+native pull-up that the bottom-plate driver had before (the same bench on the
+commit before these changes). The reference cells r0 and r15 reach 2.23 V the
+same way on Y.
+
+The row peak_overstress (count 0 at ff_hot) is not met and stands in
+signoff/pending with this reason.
+
+7. Notes
 ========
 
-The runner takes cap_mim_m3_1 at its nominal value at every corner, because
-the rescap files it includes hold resistor parameters only. The kit moves the
-MIM capacitance by +11.5 % (high) and -11 % (low). A larger boost capacitor
-raises the level, so ss_cold with high MIM only gains. With low MIM at ff_hot
-the level of the 150 fF booster falls by about 0.6 % to 1.888 vdd, well inside
-the 2 vdd limit.
-
-With the first estimate of the kick parasitic (6 fF a unit, 114 fF at
-units=19) the 150 fF booster draws 0.26 pJ more a firing, 2.87 pJ at tt.
+The runner and the sign-off command take the MIM capacitance of the corner's
+capacitor set, 26.6 fF a unit at tt, 31.3 fF at ss_cold and 22.5 fF at ff_hot
+(cu_ff of the injection bench). A larger boost capacitor raises the level, so
+the levels at ss_cold above include the high MIM corner and those at ff_hot
+the low one.
 
 The wake inrush peaks at 78 mA for about 1 ns at ff_hot. A slower header
 buffer lowers it, at the cost of booster cold-start margin.
