@@ -7,7 +7,7 @@ column's ``.tran`` line in the stimulus. In batch mode ngspice ran the
 transient, wrote the raw file, then ran it again. The second run found the
 co-simulated sequencer already finished ("This VVP simulation has already
 run and can not be reused"), and its measure of the first frame failed
-(peak bench, ff_hot, 321 s of analysis).
+(peak bench, ff_hot).
 
 Fix: ``quit`` after ``write``, so the control block ends the run once the
 raw file holds the first transient.
