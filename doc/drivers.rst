@@ -829,8 +829,9 @@ range, whatever the design does.
 benches/peak.sp runs the column bench's two frames (zero, then full scale)
 from reset and wake, with the sequencer co-simulated, and writes every node
 to peak.raw. ``python3 -m mactools.peak`` flattens the column's netlist and
-prints, for every MOSFET and MIM capacitor, the largest |V_GS|, |V_GD|,
-|V_DS|, |V_GB| and junction reverse bias against the ratings above. Its log
+prints, for every MOSFET and MIM capacitor, the largest magnitude of V_GS,
+V_GD, V_DS and V_GB and the largest junction reverse bias against the ratings
+above. Its log
 gives the count and worst margin of each device type and names the devices
 with the highest peaks. The results at ff_hot are listed below (schematic).
 

@@ -1,6 +1,6 @@
-=================================
+=====================================
 When to join the booster well to boot
-=================================
+=====================================
 
 The well must be joined to boot before boot rises and parted from it before
 g and lock give their charge back. Three timings were tried on the boot well

@@ -1,6 +1,6 @@
-=================================
+==================================
 Booster wells that sagged in sleep
-=================================
+==================================
 
 The first separate well for the boot PMOS was held at vdd by a PMOS gated by
 lock and joined to boot by a PMOS gated by idle, with the idle NOR and the

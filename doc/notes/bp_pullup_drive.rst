@@ -1,6 +1,6 @@
-=================================
+============================================
 PMOS bottom-plate pull-up too weak at 1.62 V
-=================================
+============================================
 
 The first PMOS pull-up from vref was a pfet_01v8 at L = 0.15 um. At ss_cold,
 sf and fs it did not bring the 8-unit line within 0.5 mV of vref in 8 ns,

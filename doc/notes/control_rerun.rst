@@ -1,6 +1,6 @@
-=================================
+==============================
 Peak deck that simulated twice
-=================================
+==============================
 
 The first peak deck had ``run`` and ``write`` in a control block, with the
 column's ``.tran`` line in the stimulus. In batch mode ngspice ran the
