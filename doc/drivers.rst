@@ -487,8 +487,10 @@ through the off pull-down is 0.05 nA a driver at ff_hot (a one-driver bench
 outside the project benches). When the header closes, the pull-down turns on
 about 1 ns before the pull-up turns off. An 8-unit driver then moves up to
 0.14 mA and 75 fC on vref, once per wake and 20 ns before the first frame (the
-same bench, vdd_drv ramped in 2 ns). The
-port list is unchanged. g_up is not used, and the column ties it to raise.
+same bench, vdd_drv ramped in 2 ns). These two cases are the price of keeping
+the port list: the pull-up's gate inverter has only vdd_drv to run from. The
+port list is unchanged apart from the parameter ``units``. g_up is not used,
+and the column ties it to raise.
 
 The ports are listed below in subcircuit order.
 
