@@ -116,7 +116,7 @@ STANDINS = {
     "Xb120": line("g120", "drv_120", 3.2, 3.2, rise=1.0, fall=2.0, charge_pc=0.8),
     "Xb30": line("g30", "drv_30", 3.1, 3.1, rise=1.0, fall=1.0, charge_pc=0.3),
     "Xb20": line("g20", "drv_20", 3.0, 3.0, rise=1.0, fall=0.75, charge_pc=0.2),
-    "Xpbp": "* raise comes with the bottom-plate stand-in",
+    "Xpbp": "Istand_bp drv_bp 0 pwl(0 0 185n 0 185.1n 0.25m 186.1n 0.25m 186.2n 0)",
     "Xbp": bottom_plate(0.3, RINGING),
     "Xpmul": mul_line(rise=0.3, fall=0.2, charge_pc=0.4),
 }
@@ -144,6 +144,7 @@ def test_booster_figures_read_back(tmp_path):
         "energy_overhead_pj": 0.2 * VDD,
         "bp_low_mv": 0.3, "bp_settle_ns": 2.25,
         "mul_rise_ps": 240, "mul_fall_ps": 160, "energy_mul_pj": 0.4 * VDD,
+        "bp_energy_pj": 0.275 * VDD,
     }
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.02), name
