@@ -82,9 +82,8 @@ XMmul    0  g_mul  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0
 Cwire_g_mul g_mul  0  75f  ; as in the column
 
 * --------------------------------------------------------- bottom-plate line ---
-* g_up is tied to raise, as in the column.
 Xpbp     in_bp   iso_b  raise     vdd_bp  drv_bp  0  phase_driver drive=0.25
-Xbp      raise   raise  bp  vref  drv_bp  0  bp_driver
+Xbp      raise   vdd_bp  bp  vref  drv_bp  0  bp_driver
 Xunits   bp  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=8
 Cwire_bp bp    0  32f  ; wire estimate, 15 % bottom-plate parasitic
 

@@ -2,7 +2,7 @@
 * bp_driver.sp   bottom-plate line driver, vss to vref
 * ============================================================================
 
-.subckt bp_driver raise g_up bp vref vdd_drv vss units=8
+.subckt bp_driver raise vdd bp vref vdd_drv vss units=8
 
 * ---------------------------------------------------------------- widths ---
 .param w_up = {7*units}
@@ -11,13 +11,13 @@
 
 * ---------------------------------------------------------------- pull-up ---
 * The pull-up is a PMOS whose n-well sits on vref, driven low to raise. At rest
-* its gate is at vdd_drv, vdd/2 above its source, so it draws nothing from
-* vref. It scales with the group, so every group's line rises at the same
-* rate and no top plate is kicked further above X or Y than an 8-unit group's.
-* g_up is not used.
+* its gate is at vdd, vdd/2 above its source, so it draws nothing from vref.
+* Its gate inverter runs from vdd, so the pull-up stays off in sleep and
+* through the wake ramp. It scales with the group, so every group's line
+* rises at the same rate.
 XMup   bp      up_b     vref     vref     sky130_fd_pr__pfet_01v8_lvt w={w_up} l=0.35 ad={0.29*w_up} as={0.29*w_up} pd={2*(w_up+0.29)} ps={2*(w_up+0.29)} ; 8-unit line within 0.5 mV of vref 2.6 ns after raise on 0.81 V of drive (sf)
 XMun   up_b    raise    vss      vss      sky130_fd_pr__nfet_01v8     w={w_un} l=0.15 ad={0.29*w_un} as={0.29*w_un} pd={2*(w_un+0.29)} ps={2*(w_un+0.29)} ; pull-up gate, 190 fF at 8 units, down in 0.2 ns
-XMuq   up_b    raise    vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8     w={w_uq} l=0.15 ad={0.29*w_uq} as={0.29*w_uq} pd={2*(w_uq+0.29)} ps={2*(w_uq+0.29)} ; pull-up off early on a falling raise
+XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l=0.15 ad={0.29*w_uq} as={0.29*w_uq} pd={2*(w_uq+0.29)} ps={2*(w_uq+0.29)} ; pull-up off early on a falling raise
 
 * ------------------------------------------------------- pull-down enable ---
 * The inverter trips low, so on a rising raise the pull-down is off before the

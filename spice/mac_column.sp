@@ -82,15 +82,15 @@ Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
 
 * ------------------------------------------------------------ SAR bottom plates
 * Each driver's pull-up is sized to its group, so every line rises at the
-* same rate. g_up is unused and tied to raise.
-Xbp_x0 up_x0 up_x0 bpx0 vref vdd_drv vss bp_driver units=1
-Xbp_x1 up_x1 up_x1 bpx1 vref vdd_drv vss bp_driver units=2
-Xbp_x2 up_x2 up_x2 bpx2 vref vdd_drv vss bp_driver units=4
-Xbp_x3 up_x3 up_x3 bpx3 vref vdd_drv vss bp_driver units=8
-Xbp_y0 up_y0 up_y0 bpy0 vref vdd_drv vss bp_driver units=1
-Xbp_y1 up_y1 up_y1 bpy1 vref vdd_drv vss bp_driver units=2
-Xbp_y2 up_y2 up_y2 bpy2 vref vdd_drv vss bp_driver units=4
-Xbp_y3 up_y3 up_y3 bpy3 vref vdd_drv vss bp_driver units=8
+* same rate.
+Xbp_x0 up_x0 vdd bpx0 vref vdd_drv vss bp_driver units=1
+Xbp_x1 up_x1 vdd bpx1 vref vdd_drv vss bp_driver units=2
+Xbp_x2 up_x2 vdd bpx2 vref vdd_drv vss bp_driver units=4
+Xbp_x3 up_x3 vdd bpx3 vref vdd_drv vss bp_driver units=8
+Xbp_y0 up_y0 vdd bpy0 vref vdd_drv vss bp_driver units=1
+Xbp_y1 up_y1 vdd bpy1 vref vdd_drv vss bp_driver units=2
+Xbp_y2 up_y2 vdd bpy2 vref vdd_drv vss bp_driver units=4
+Xbp_y3 up_y3 vdd bpy3 vref vdd_drv vss bp_driver units=8
 
 * ------------------------------------------------------------ comparator
 Xcmp xs ys cmp_clk_l cmp vdd_drv vss comparator
