@@ -471,26 +471,26 @@ every corner (first_level_v above).
 
 The pull-up is a PMOS, pfet_01v8_lvt at L = 0.35 um, from vref to bp. Its
 n-well sits on vref and its gate is driven low to raise. At rest its gate is
-at vdd_drv, vdd/2 above its source, so it draws no current from vref. Its
-width is 7 um a unit of the group, so every group's line rises at the same
-rate: 56 um for 8 units, down to 7 um for 1. A PMOS from vref has no more gate
-drive than vref, 0.81 V at the 1.62 V corners, so the low-threshold device is
-needed (doc/notes/bp_pullup_drive.rst). The pull-down is a 1.8 V NMOS, 2 um
-wide, which only ever sees vref. Two inverters from raise drive the two
-gates. The pull-down's inverter trips low, so on a rising raise the pull-down
-is off before the pull-up's gate has fallen, and on a falling raise it turns
-on only after the pull-up is off.
+at vdd, vdd/2 above its source, so it draws no current from vref. Its width is
+7 um a unit of the group, so every group's line rises at the same rate: 56 um
+for 8 units, down to 7 um for 1. A PMOS from vref has no more gate drive than
+vref, 0.81 V at the 1.62 V corners, so the low-threshold device is needed
+(doc/notes/bp_pullup_drive.rst). The pull-down is a 1.8 V NMOS, 2 um wide,
+which only ever sees vref. Two inverters from raise drive the two gates. The
+pull-down's inverter trips low, so on a rising raise the pull-down is off
+before the pull-up's gate has fallen, and on a falling raise it turns on only
+after the pull-up is off.
 
-In sleep vdd_drv is down, so the pull-up's gate is at 0 V and the pull-up
-holds the line at vref while the pull-down is off. The line's leakage to vss
-through the off pull-down is 0.05 nA a driver at ff_hot (a one-driver bench
-outside the project benches). When the header closes, the pull-down turns on
-about 1 ns before the pull-up turns off. An 8-unit driver then moves up to
-0.14 mA and 75 fC on vref, once per wake and 20 ns before the first frame (the
-same bench, vdd_drv ramped in 2 ns). These two cases are the price of keeping
-the port list: the pull-up's gate inverter has only vdd_drv to run from. The
-port list is unchanged apart from the parameter ``units``. g_up is not used,
-and the column ties it to raise.
+The pull-up's gate inverter runs from vdd, so the pull-up stays off while
+vdd_drv is down. Every line is dropped to vss before the header opens (the
+phase drivers' outputs fall with isolation, one cycle ahead), floats there
+through sleep and does not move at wake. The pull-down's inverter stays on
+vdd_drv. The port list changed for this: vdd takes the place of g_up, which
+was unused and tied to raise. With the inverter on vdd_drv the pull-up was on
+in sleep and held the lines at vref, and at wake the lines fell back to vss
+with both devices conducting for about 1 ns (0.14 mA and 75 fC on vref for an
+8-unit driver at ff_hot, a one-driver bench outside the project benches). The
+wake deck at ff_hot was voided in that version (doc/notes/wake_time_reversal.rst).
 
 The ports are listed below in subcircuit order.
 
@@ -502,14 +502,14 @@ The ports are listed below in subcircuit order.
      - Function
    * - raise
      - vdd_drv level, gates of both inverters, about 8 fF at 8 units
-   * - g_up
-     - not connected inside, tied to raise in the column
+   * - vdd
+     - always-on supply of the pull-up's gate inverter
    * - bp
      - bottom-plate line of one group
    * - vref
      - reference level, source and n-well of the pull-up
    * - vdd_drv, vss
-     - gated supply and ground
+     - gated supply of the pull-down's inverter, ground
    * - units
      - parameter, units in the group (default 8)
 
