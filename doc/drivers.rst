@@ -392,7 +392,7 @@ booster, a sixth booster of units=19 and its phase driver cost
 driver, booster bench on the commit before the change). The phase driver that
 now drives the mul line costs 0.58 pJ a frame (energy_mul_pj, section 4), so
 the column saves 2.13 pJ a frame at tt, 1.69 pJ at ss_cold and 2.82 pJ at
-ff_hot on the mul line alone. The whole column read 23.75 pJ per result at
+ff_hot on the mul line alone. The whole column read 23.74 pJ per result at
 tt with every change of this document (mac bench, schematic), against
 24.4 pJ before.
 
@@ -464,7 +464,11 @@ boot and XMwb joins the well to it. With the wells on boot, the same wake with
 ss_cold and 0.96 V at ff_hot (a run outside the project benches).
 
 The first firing from a cold start reaches the steady level within 0.5 % at
-every corner (first_level_v above).
+every corner (first_level_v above). The whole column's first code after 10 us
+of sleep equals its steady code at tt, ff_hot, sf and fs, and is 1 LSB apart
+at ss_cold, where the steady frame reads 14 and the first frame after sleep
+15 for a vector of S = 1856, half an LSB from both thresholds (wake bench,
+schematic).
 
 3. Bottom-plate driver
 ======================
@@ -745,8 +749,8 @@ of this document, which leave the block alone.
      - 78
      - power_gate.sp
 
-With the boosters' new well the column's standby current is 0.74 uA at ff_hot
-and vdd_drv sits at 0.75 mV in sleep (standby bench, schematic).
+With the changes of this document the column's standby current is 0.71 uA at
+ff_hot and vdd_drv sits at 0.73 mV in sleep (standby bench, schematic).
 
 6. Peak terminal voltages
 =========================
@@ -849,13 +853,13 @@ with the highest peaks. The results at ff_hot are listed below (schematic).
    * - nfet_01v8
      - 1075
      - 985
-     - -0.368
-     - V_GD of XMdis in cell r7 c0 (2.32 V)
+     - -0.379
+     - V_DS of XMdis in cell r7 c0 (2.33 V)
    * - pfet_01v8
      - 540
      - 540
-     - -0.241
-     - V_GD of XMip in the g_rst booster (2.19 V)
+     - -0.300
+     - V_GD of the pull-down inverter in the 1-unit X driver (2.25 V)
    * - pfet_01v8_hvt
      - 2
      - 2
@@ -864,8 +868,8 @@ with the highest peaks. The results at ff_hot are listed below (schematic).
    * - pfet_01v8_lvt
      - 8
      - 8
-     - -0.079
-     - V_GD of the 8-unit bottom-plate pull-up (2.03 V)
+     - -0.084
+     - V_GD of the 2-unit X pull-up (2.03 V)
    * - nfet_g5v0d10v5
      - 560
      - 0
@@ -884,7 +888,7 @@ with the highest peaks. The results at ff_hot are listed below (schematic).
    * - nfet_03v3_nvt
      - 5
      - 0
-     - 1.166
+     - 1.164
      - V_GD of XMks in the g_rst booster
    * - cap_mim_m3_1
      - 279
@@ -893,18 +897,21 @@ with the highest peaks. The results at ff_hot are listed below (schematic).
      - a row-DAC unit
 
 peak.overstress_count is 1535 of 2510 devices and peak.worst_margin_v is
--0.368 V. Every 5 V device, native device and MIM capacitor is within its
+-0.379 V. Every 5 V device, native device and MIM capacitor is within its
 range, the boosted lines included. Every device over its range is a 1.8 V
 device, and nearly all of them see the supply plus switching overshoot of up
 to about 0.1 V. The largest excursion past the supply,
-peak.overstress_above_supply_v, is 0.34 V. It is on the top plate of the one
-group-1 cell on X (r7 c0), which reaches 2.32 V when the last SAR step raises
+peak.overstress_above_supply_v, is 0.35 V. It is on the top plate of the one
+group-1 cell on X (r7 c0), which reaches 2.33 V when the last SAR step raises
 its bottom plate with X near full scale: the bottom plate rises faster than
-the regroup switch, passing 1.7 V, lets the top plate share with X. XMdis and the twin device of that cell, 1.8 V devices with their drains on
-the top plate, then see 2.32 V. The same top plate reached 2.36 V with the
-native pull-up that the bottom-plate driver had before (the same bench on the
-commit before these changes). The reference cells r0 and r15 reach 2.23 V the
-same way on Y.
+the regroup switch, passing 1.7 V, lets the top plate share with X. XMdis and
+the twin device of that cell, 1.8 V devices with their drains on the top
+plate, then see 2.33 V. The same top plate reached 2.36 V with the native
+pull-up that the bottom-plate driver had before (the same bench on the commit
+before these changes). The reference cells r0 and r15 reach 2.23 V the same
+way on Y. The raise line of a small group overshoots vdd_drv by up to 0.12 V
+as it rises, which puts 2.25 V across the pull-down's inverter of the 1-unit
+driver.
 
 The row peak_overstress (count 0 at ff_hot) is not met and stands in
 signoff/pending with this reason.
