@@ -1,6 +1,6 @@
 boot well bench: forward bias of every boot-well junction through sleep and wake
 * ============================================================================
-* boot_well.sp   forward bias of the booster wells through sleep and wake
+* boot_well.sp   booster-well forward bias through sleep and wake
 * ============================================================================
 * The column's five boosters, each behind its phase driver and loaded by its
 * line, run from vdd_drv as the power gate gives it. The column starts awake

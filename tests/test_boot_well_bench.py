@@ -1,5 +1,5 @@
 # ============================================================================
-# test_boot_well_bench.py   planted well biases read back by the boot well bench
+# test_boot_well_bench.py   planted well biases read back by the bench
 # ============================================================================
 
 import re
