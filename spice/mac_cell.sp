@@ -25,6 +25,10 @@ XMcol top g_col col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.087 as=0.1
 XMgrp top g_grp grp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the row switch
 
 * ------------------------------------------------------------ discharge
+XMdis   top qb    mid  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 ; low Vt, keeps mid on the top plate up to 15/16 vdd
+XMdisp  top q     mid  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; takes over from XMdis above mid-rail
+XMmul   mid g_mul vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's at every corner, gate at vdd_drv
+XMclamp mid q     vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0693 as=0.1218 pd=0.75 ps=1.42 ; holds mid of a weight-1 cell at vss
 
 * ------------------------------------------------------------ weight-1 twin
 XMtwin  top q     twin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 ; as XMdis, on for weight 1
