@@ -75,6 +75,7 @@ def header(corner, vdd=None, temp=None, mismatch=False, seed=1):
         f".include {lib}/corners/{process}/specialized_cells.spice",
         f".include {lib}/rescap/res_{res}__cap_{cap}.spice",
         f".include {lib}/rescap/res_{res}__cap_{cap}__lin.spice",
+        ".options method=gear",
         f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
