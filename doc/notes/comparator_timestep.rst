@@ -19,5 +19,6 @@ numerical error. Run: column bench at ss_cold, schematic, raises read back
 from the bottom-plate lines at the end of each frame. The trapezoidal run
 raised x1 in the full-scale frame (96 s), the Gear run raised y1 as the
 comparator bench predicts (111 s), and so did the trapezoidal run at
-``xtrtol=1`` (139 s). The comparator's own benches read the same figures
-within 0.1 mV and 0.01 ns.
+``xtrtol=1`` (139 s). With Gear the comparator's own benches read an offset
+sigma of 4.57 mV (4.51 mV before) and a decision time of 0.59 ns at tt
+(0.57 ns before).
