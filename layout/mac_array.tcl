@@ -4,25 +4,26 @@
 # Run from the project root with `make layout`. Coordinates are in um on the
 # 5 nm grid.
 
+source layout/draw.tcl
+
 # ---------------------------------------------------------------- device sizes
-set W_SW        0.6     ;# row, column and regroup switches, nfet_g5v0d10v5
-set L_SW        0.5
-set W_MUL       0.83    ;# mul device, nfet_g5v0d10v5 (the cell takes up to 2.0)
-set W_TW5       0.83    ;# twin's copy of the mul drain, nfet_g5v0d10v5 (up to 2.0)
-set L_LV        0.15
-set W_AX        0.42    ;# access devices
-set W_PD        0.84    ;# pull-downs
-set W_PU        0.42    ;# pull-ups, pfet_01v8
-set W_DIS       0.42    ;# discharge, clamp, twin and the twin's clamp copy
-set W_RST       0.6     ;# column-line, X and Y resets
-set MIM_W       3.5     ;# cap_mim_m3_1 unit
-set BAL_W       28.0    ;# one column-line balance device
-set BAL_COUNT   4       ;# balance devices on each column line
-set BAL_NF      7       ;# fingers of each balance device
+set W_SW     0.6     ;# row, column and regroup switches, nfet_g5v0d10v5
+set L_SW     0.5
+set W_MUL    0.83    ;# mul device and the twin's copy of it, nfet_g5v0d10v5
+set L_LV     0.15
+set W_N      0.42    ;# access devices, clamp, discharge and twin
+set W_PD     0.84    ;# pull-downs
+set W_P      0.42    ;# pull-ups and the PMOS of mid and twin
+set W_RST    0.6     ;# column-line, X and Y resets
+set MIM_W    3.5     ;# cap_mim_m3_1 unit
+
+# Top-plate copies on each column line; must equal BALANCE_COPIES in
+# mactools/array_netlist.py, which the unit tests check.
+set BALANCE_COPIES 17
 
 # ---------------------------------------------------------------- floorplan
 set PX 6.72             ;# cell pitch along a row
-set PY 7.83             ;# cell pitch along a column
+set PY 7.9              ;# cell pitch along a column
 set ROWS 16
 set GROUP_ROWS {3 {1 14 2 13 5 10 6 9} 2 {3 12 4 11} 1 {0 15} 0 {7}}
 # Left to right: bit columns 0 and 3, reference, bit columns 1 and 2. With
@@ -30,117 +31,45 @@ set GROUP_ROWS {3 {1 14 2 13 5 10 6 9} 2 {3 12 4 11} 1 {0 15} 0 {7}}
 # the reference column in x, as the mirrored rows centre them in y.
 set COLUMNS {0 3 ref 1 2}
 
-# column tracks on metal2, x inside the cell
-set S {0 0.30 1 0.70 2 1.10 3 1.50 4 1.88 5 2.30 6 2.70 7 3.10 9 4.50 10 5.10 11 5.50 12 5.90 13 6.50}
-# X and Y lie between vref and a vss shield each, so that no moving line
-# couples into them while they float
-set BIT_TRACKS {col 0 bl 1 vss 2 bp 3 blb 6 shield_x 9 xs 10 vref 11 ys 12 shield_y 13}
-set REF_TRACKS {col 0 bl 1 vss 2 bpy0 3 rref 4 bpy1 5 bpy2 6 bpy3 7 shield_x 9 xs 10 vref 11 ys 12 shield_y 13}
-# row tracks on metal1, y inside the cell
-set T {row 3.4 wl 4.2 vss2 4.6}
-# Mirrored rows share one set of 5 V gate lines in the channel between them,
-# y from the shared edge, positive into the unmirrored row.
-set CHANNEL {g_col 1.58 g_row 0.55 g_grp -0.55 g_mul -1.58}
-set GATE_X {g_col 0.695 g_row 1.485 g_grp 2.875 g_mul 6.02}
+# Cell x positions. The X and Y bundle runs at the cell's left, clear of the
+# unit: a vss shield, X, vref, Y and a vss shield.
+set BUNDLE {sx 0.1 xs 0.6 vref 1.0 ys 1.4 sy 1.9}
+set X_GRP 2.28          ;# regroup gate, the stack of g_grp below it
+set X_TW5 3.66
+set X_MUL 4.45
+set X_COL 5.83
+set X_ROW 6.62
+set X_TOP 6.225         ;# shared drain of the column and row switches: stack and riser
+# 6T, centred under the bundle, where only static nodes pass under X and Y
+set X_AXQ  -0.73
+set X_PDQ   0.27
+set X_PDQB  1.27
+set X_AXQB  2.27
+# discharge chain tw18|twin|dis|clamp; a low-Vt gate keeps 0.415 um from the others
+set X_TW18  3.27
+set X_TWIN  3.835
+set X_DIS   4.275
+set X_CLAMP 4.84
+# metal2 tracks other than the bundle; bl sits in the left neighbour's last slot
+# 0.36 um apart, so that a via2 on one clears the next
+set SLOT {blb 2.635 vss_ref 2.635 bpy0 2.995 bpy1 3.355 bpy2 3.715 bpy3 4.075
+          bp 4.435 vss 5.155 rref 5.155 col 5.515 bl -0.845}
 
-foreach width [list $W_MUL $W_TW5] {
-    if {$width > 2.0} { error "the cell takes a mul device of at most 2.0 um" }
-}
-
-# ---------------------------------------------------------------- drawing helpers
-# Every shape is given in the coordinates of the current frame, which is a
-# cell origin, optionally mirrored in y about the middle of its row.
-set FX 0; set FY 0; set FF 0
-proc frame {x y flip} { global FX FY FF; set FX $x; set FY $y; set FF $flip }
-proc gx {x} { global FX; expr {$FX + $x} }
-proc gy {y} { global FY FF PY; expr {$FF ? $FY + $PY - $y : $FY + $y} }
-proc um {v} { format %.3fum $v }
-
-proc rect {layer x1 y1 x2 y2} {
-    set a [gy $y1]; set b [gy $y2]
-    box values [um [gx $x1]] [um [expr {min($a, $b)}]] [um [gx $x2]] [um [expr {max($a, $b)}]]
-    paint $layer
-}
-proc square {x y half} {
-    set cx [gx $x]; set cy [gy $y]
-    box values [um [expr {$cx - $half}]] [um [expr {$cy - $half}]] [um [expr {$cx + $half}]] [um [expr {$cy + $half}]]
-}
-proc mcon {x y} { square $x $y 0.085; sky130::mcon_draw horz }
-proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
-proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
-proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
-proc vli {x y1 y2} { rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
-proc hli {y x1 x2} { rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
-proc hm1 {y x1 x2 {half 0.085}} { rect m1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
-proc vm2 {x y1 y2 {half 0.1}} { rect m2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
-proc hm3 {y x1 x2 {half 0.2}} { rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
-proc hm2 {y x1 x2 {half 0.18}} { rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
-proc vm3 {x y1 y2 {half 0.2}} { rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
-proc gate {x y1 y2 {length 0.15}} { rect poly [expr {$x - $length / 2}] $y1 [expr {$x + $length / 2}] $y2 }
-
-# poly contact with its li pad stretched along y (v) or x (h)
-proc pcon {x y {dir v}} {
-    square $x $y 0.085; paint pc
-    if {$dir eq "v"} {
-        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-        rect li   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-        rect li   [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
-}
-proc ptap {x y} {
-    square $x $y 0.085; paint psc
-    rect psd [expr {$x - 0.205}] [expr {$y - 0.125}] [expr {$x + 0.205}] [expr {$y + 0.125}]
-    rect li  [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    mcon $x $y
-}
-proc mvtap {x y} {
-    square $x $y 0.085; paint mvpsc
-    rect mvpsd [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect li    [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    mcon $x $y
-}
-proc ntap {x y} {
-    square $x $y 0.085; paint nsc
-    rect nsd [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    rect li  [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    mcon $x $y
-}
-
-proc top_landing {ybus} {
-    global yLand
-    rect m4 3.3 5.2 3.7 [expr {$yLand + 0.16}]
-    rect m3 3.2 [expr {$yLand - 0.21}] 3.8 [expr {$yLand + 0.21}]
-    via3 3.5 $yLand
-    via2 3.5 $yLand
-    vm2 3.5 $ybus $yLand
-    via1 3.5 $ybus
-}
-
-proc device {name dev params} {
-    load $name -silent
-    sky130::${dev}_draw [dict merge [sky130::${dev}_defaults] $params]
-    save $name
-}
-# device centred at (x, y) of the current frame; a mirrored frame mirrors it
-proc place {cell x y} {
-    global FF
-    box values 0 0 0 0
-    getcell $cell [expr {$FF ? "v" : "0"}] child 0 0 parent [um [gx $x]] [um [gy $y]]
-}
-proc name_net {name layer x1 y1 x2 y2} {
-    set a [gy $y1]; set b [gy $y2]
-    box values [um [gx $x1]] [um [expr {min($a, $b)}]] [um [gx $x2]] [um [expr {max($a, $b)}]]
-    label $name c $layer
-}
-proc label_on {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    set a [gy $y1]; set b [gy $y2]
-    box values [um [gx $x1]] [um [expr {min($a, $b)}]] [um [gx $x2]] [um [expr {max($a, $b)}]]
-    label $name c $layer
-    port make
-}
+# Cell y positions from the gate channel (0) to the shared n-well edge (PY).
+set Y5    0.6           ;# bottom of the 5 V diffusions
+set YN    4.43          ;# bottom of the 1.8 V n diffusions
+set YP    6.73          ;# bottom of the p diffusions
+set Z {top 2.5 row 2.89 g_mul 3.26 wl 3.64 vss 4.02}
+set YQ    5.58          ;# q bus
+set Y_JOG 5.98          ;# top plate to the riser
+set YQB   6.38          ;# qb bus
+set YCAP  2.55          ;# bottom of the unit's top plate
+set YTAB  6.3           ;# bottom-plate vias above the unit
+set YLAND 7.555         ;# top-plate landing, 1.34 um above the unit
+# Gate lines on metal4, one set in the channel of each mirrored pair of rows:
+# g_grp on the channel, g_row over the 5 V band of the row above and g_col
+# over the row below, 1.5 um apart because thick metal4 couples far.
+set CHANNEL {g_grp 0 g_row 1.8 g_col -1.8}
 
 snap internal
 # Start from empty cells: load would read back an older .mag of the same name.
@@ -149,20 +78,17 @@ file mkdir build/layout
 cd build/layout
 
 # ---------------------------------------------------------------- devices
-set bare {guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}
-device dev_sw  sky130_fd_pr__nfet_g5v0d10v5 [dict merge $bare [list w $W_SW l $L_SW]]
-device dev_mul sky130_fd_pr__nfet_g5v0d10v5 [dict merge $bare [list w $W_MUL l $L_SW]]
-device dev_tw5 sky130_fd_pr__nfet_g5v0d10v5 [dict merge $bare [list w $W_TW5 l $L_SW]]
-device dev_ax  sky130_fd_pr__nfet_01v8 [dict merge $bare [list w $W_AX l $L_LV]]
-device dev_pd  sky130_fd_pr__nfet_01v8 [dict merge $bare [list w $W_PD l $L_LV]]
-device dev_dis sky130_fd_pr__nfet_01v8 [dict merge $bare [list w $W_DIS l $L_LV]]
-device dev_pu  sky130_fd_pr__pfet_01v8 [dict merge $bare [list w $W_PU l $L_LV]]
-device dev_rst sky130_fd_pr__nfet_g5v0d10v5 [dict merge $bare [list w $W_RST l $L_SW]]
-device dev_bal sky130_fd_pr__nfet_g5v0d10v5 [dict merge $bare \
-    [list w [expr {$BAL_W / $BAL_NF}] l $L_SW nf $BAL_NF]]
+device dev_sw  sky130_fd_pr__nfet_g5v0d10v5 [list w $W_SW l $L_SW]
+device dev_mul sky130_fd_pr__nfet_g5v0d10v5 [list w $W_MUL l $L_SW]
+device dev_n   sky130_fd_pr__nfet_01v8 [list w $W_N l $L_LV]
+device dev_pd  sky130_fd_pr__nfet_01v8 [list w $W_PD l $L_LV]
+device dev_p   sky130_fd_pr__pfet_01v8 [list w $W_P l $L_LV]
+device dev_rst sky130_fd_pr__nfet_g5v0d10v5 [list w $W_RST l $L_SW]
 
-# The generator adds a metal4 contact to the bottom plate beside the unit.
-# It is cut away, because the plate is strapped on metal3 and metal2.
+# The generator's top-plate contact covers the whole plate and its metal4
+# would couple to the gate lines, so one small contact near the plate's
+# upper edge replaces it. Its metal4 contact to the bottom plate, right of
+# the unit, is cut away too: the plate is strapped on metal3 and metal2.
 load mim -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw \
     [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $MIM_W l $MIM_W]]
@@ -171,157 +97,234 @@ box values [lindex $plate 2] [expr {[lindex $plate 1] - 200}] [expr {[lindex $pl
 erase m3
 erase via3
 erase m4
-save mim
-# unit centre relative to the mim cell origin
+box values [lindex $plate 0] [lindex $plate 1] [lindex $plate 2] [lindex $plate 3]
+erase mimcc
+erase m4
+box values [um -2.48] [um -1.75] [um 1.02] [um 1.75]
+paint mimcap
+# offset of the unit's centre from the mim cell origin
 set MIM_DX [expr {([lindex $plate 0] + [lindex $plate 2]) * 0.0025}]
+box values [um 0.415] [um 0.95] [um 0.825] [um 1.55]
+paint mimcc
+box values [um 0.41] [um 0.945] [um 0.83] [um 1.555]
+paint m4
+save mim
+set X_CAP 3.75
+set Y_CAP [expr {$YCAP + $MIM_W / 2}]
 
 # ---------------------------------------------------------------- mac_cell
-# Normal orientation: 5 V switches at the bottom, the discharge stack above
-# them on the right, the weight bit on the left and its n-well at the top.
+# Normal orientation: gate channel at the bottom, 5 V switches above it, the
+# 1.8 V devices above those and the shared n-well at the top.
 load mac_cell -silent
 frame 0 0 0
-set yH   2.1                ;# bottom of every 5 V diffusion
-set yD   5.2                ;# bottom of every 1.8 V n diffusion
-set yF   7.17               ;# bottom of the p diffusion
-set y1   6.35               ;# q contacts and q bus
-set y2   6.84               ;# qb contacts and qb bus
-set yTB  3.0                ;# top-plate bus
-set yP1  3.8                ;# pads of col, grp and rref
-set yP2  5.0                ;# pads of bl and blb
-set yLand 7.3               ;# top-plate landing above the unit
-set yTab 1.5                ;# bottom-plate vias in the tab below the unit
-set yv2 [dict get $T vss2]
+foreach {net y} $Z { set Y_[string toupper $net] $y }
 
-# 5 V switches: col|top|row pair, grp, twin copy of mul, mul
-place dev_sw  0.695 [expr {$yH + $W_SW / 2}]
-place dev_sw  1.485 [expr {$yH + $W_SW / 2}]
-place dev_sw  2.875 [expr {$yH + $W_SW / 2}]
-place dev_tw5 4.35  [expr {$yH + $W_TW5 / 2}]
-place dev_mul 6.02  [expr {$yH + $W_MUL / 2}]
+# 5 V band
+set c5 [expr {$Y5 + $W_SW / 2}]
+set cm [expr {$Y5 + $W_MUL / 2}]
+foreach x [list $X_GRP $X_COL $X_ROW] { place dev_sw $x $c5 }
+foreach x [list $X_TW5 $X_MUL] { place dev_mul $x $cm }
+set g5top [expr {$Y5 + $W_MUL + 0.13}]
+set yc5 $c5             ;# contact row on the 5 V diffusions
 
-# discharge stack: tw18|twin|dis|clamp sharing twin, top and mid
-foreach x {4.525 4.965 5.405 5.845} { place dev_dis $x [expr {$yD + $W_DIS / 2}] }
+# gates of the three switches down to the channel, where the mirrored row's
+# gates meet them
+foreach x [list $X_GRP $X_COL $X_ROW] { gate $x 0 [expr {$Y5 - 0.05}] }
 
-# weight bit
-place dev_ax 0.52 [expr {$yD + $W_AX / 2}]
-place dev_pd 1.52 [expr {$yD + $W_PD / 2}]
-place dev_pd 2.52 [expr {$yD + $W_PD / 2}]
-place dev_ax 3.52 [expr {$yD + $W_AX / 2}]
-place dev_pu 1.52 [expr {$yF + $W_PU / 2}]
-place dev_pu 2.52 [expr {$yF + $W_PU / 2}]
+# 1.8 V n band: the 6T and the chain
+set cn [expr {$YN + $W_N / 2}]
+set cd [expr {$YN + $W_PD / 2}]
+place dev_n  $X_AXQ  $cn
+place dev_pd $X_PDQ  $cd
+place dev_pd $X_PDQB $cd
+place dev_n  $X_AXQB $cn
+set nTop [expr {$YN + $W_N}]
+set nTopPD [expr {$YN + $W_PD}]
+# The chain is drawn here rather than from the generator, because its shared
+# diffusions are wider than a generator pair's.
+rect ndiff [expr {$X_TW18 - 0.365}] $YN [expr {$X_CLAMP + 0.365}] $nTop
+foreach {x type} [list $X_TW18 nmos $X_TWIN nmoslvt $X_DIS nmoslvt $X_CLAMP nmos] {
+    rect $type [expr {$x - 0.075}] $YN [expr {$x + 0.075}] $nTop
+    gate $x [expr {$YN - 0.13}] $YN
+    gate $x $nTop [expr {$nTop + 0.13}]
+}
+foreach x {3.05 3.5525 4.055 4.5575 5.06} {
+    rect ndiffc [expr {$x - 0.085}] [expr {$YN + 0.06}] [expr {$x + 0.085}] [expr {$nTop - 0.06}]
+    vli $x [expr {$YN - 0.02}] [expr {$nTop + 0.02}]
+}
 
-# unit over the cell, plate x 0.2..4.1, y 1.8..5.7
-place mim [expr {2.15 - $MIM_DX}] 3.75
+# p band: pull-ups over the pull-downs, twinp|disp over the chain's twin|dis
+set cp [expr {$YP + $W_P / 2}]
+set pTop [expr {$YP + $W_P}]
+foreach x [list $X_PDQ $X_PDQB $X_TWIN $X_DIS] { place dev_p $x $cp }
+rect nwell -1.2 [expr {$YP - 0.6}] [expr {$PX - 1.2}] [expr {$PY + 0.5}]
 
-# The top plate lands on metal3 above the plate, because every other
-# metal3 shape must stay 1.2 um from a bottom plate. A metal2 riser takes it
-# down to the top bus.
-top_landing $yTB
+place mim [expr {$X_CAP - $MIM_DX}] $Y_CAP
 
-# bottom-plate tab below the unit for its vias, since no via2 may sit under the MIM
-rect m3 0.9 1.3 3.3 1.81
+# ---------------------------------------------------------------- 5 V terminals
+# regroup source up to the X, vref and Y jog; the jog is drawn the same in
+# every cell, whichever track it reaches
+vli 1.885 $yc5 [expr {$Y_TOP + 0.085}]
+mcon 1.885 $Y_TOP
+hm1 $Y_TOP 0.47 2.03
+# regroup drain and the shared drain of the pair to the top bus
+foreach x [list 2.675 $X_TOP] {
+    vli $x $yc5 [expr {$Y_TOP + 0.085}]
+    mcon $x $Y_TOP
+}
+hm1 $Y_TOP 2.53 6.4
+# twin: 5 V copy to the chain
+set y_twin [expr {$Y_G_MUL + 0.02}]
+vli 3.265 $yc5 [expr {$y_twin + 0.085}]
+hli $y_twin 3.18 3.6375
+vli 3.5525 [expr {$y_twin - 0.085}] [expr {$YN + 0.1}]
+# mul and twin copy source to vss
+vli 4.055 $yc5 [expr {$Y_VSS + 0.085}]
+mcon 4.055 $Y_VSS
+# mid: mul drain to the chain, round the vss contact
+set y_mid [expr {$Y_VSS - 0.19}]
+vli 4.845 $yc5 [expr {$y_mid + 0.085}]
+hli $y_mid 4.4725 4.93
+vli 4.5575 [expr {$y_mid - 0.085}] [expr {$YN + 0.1}]
+# column source to its track
+mcon 5.435 $yc5
+hm1 $yc5 5.29 5.645 0.115
+via1 [dict get $SLOT col] $yc5
 
-# 5 V gates down to the shared edge, where the mirrored row's gates meet them;
-# narrow poly below the gate ends keeps the gate lines light
-foreach x [concat [dict values $GATE_X] 4.35] { gate $x 0 [expr {$yH - 0.1}] }
-pcon 4.35 0 v
+# mul gate up to the g_mul line; the array adds the contact to the line
+gate $X_MUL $g5top [expr {$Y_G_MUL - 0.1}]
+pcon $X_MUL $Y_G_MUL v
+# twin copy and tw18 gates to vss
+set y_tie [expr {$Y_WL + 0.14}]
+gate $X_TW5 $g5top [expr {$y_tie + 0.075}]
+gate $X_TW18 [expr {$y_tie - 0.075}] [expr {$YN - 0.05}]
+hpoly $y_tie [expr {$X_TW18 - 0.075}] [expr {$X_TW5 + 0.075}]
+pcon 3.06 $Y_VSS h
+mcon 3.06 $Y_VSS
 
-# 5 V sources up to vss2; the mul source carries every discharge
-foreach x {3.955 6.415} { vli $x [expr {$yH + 0.1}] [expr {$yv2 + 0.085}] }
+# ---------------------------------------------------------------- 6T
+# access gates down to the word line; the array adds the contact
+foreach x [list $X_AXQ $X_AXQB] {
+    gate $x $Y_WL [expr {$YN - 0.05}]
+    pcon $x $Y_WL v
+}
+# pull-down sources to vss, pull-up sources to vdd
+foreach x {0.49 1.05} {
+    vli $x $Y_VSS [expr {$YN + 0.2}]
+    mcon $x $Y_VSS
+    vli $x [expr {$pTop - 0.2}] $PY
+    mcon $x $PY
+}
+ptap 1.6 $Y_VSS
+# q and qb from the n to the p devices
+set yb [expr {$YN + 0.21}]
+hli $yb -0.51 0.05
+vli 0.05 [expr {$YN + 0.1}] [expr {$pTop - 0.1}]
+hli $yb 1.49 2.05
+vli 1.49 [expr {$YN + 0.1}] [expr {$pTop - 0.1}]
+gate $X_PDQ  $nTopPD $YP
+gate $X_PDQB $nTopPD $YP
+# cross coupling: q to the qb-side gate on the q bus, qb to the q-side gate
+# on the qb bus
+rect poly 0.605 [expr {$YQ - 0.135}] [expr {$X_PDQB + 0.075}] [expr {$YQ + 0.135}]
+pcon 0.77 $YQ h
+hli $YQ 0.05 0.855
+rect poly [expr {$X_PDQ - 0.075}] [expr {$YQB - 0.135}] 0.935 [expr {$YQB + 0.135}]
+pcon 0.77 $YQB h
+hli $YQB 0.685 1.49
+mcon 0.05 $YQ
+mcon 1.49 $YQB
+# bit lines: bl to the left neighbour's last slot, blb to its slot
+mcon -0.95 $yb
+hm1 $yb -1.095 -0.7 0.115
+via1 [dict get $SLOT bl] $yb
+mcon 2.49 $yb
+hm1 $yb 2.345 2.78 0.115
+via1 [dict get $SLOT blb] $yb
 
-# switch terminals up to the top bus and the pads
-set yA [expr {$yH + $W_SW - 0.3}]
-vli 0.30 $yA [expr {$yP1 + 0.085}]
-vli 1.09 $yA [expr {$yTB + 0.085}]
-vli 1.88 $yA [expr {$yP1 + 0.085}]
-vli 2.48 $yA [expr {$yTB + 0.085}]
-vli 3.27 $yA [expr {$yP1 + 0.085}]
-vli 4.745 [expr {$yH + 0.1}] [expr {$yD + 0.3}]
-vli 5.625 [expr {$yH + 0.1}] [expr {$yD + 0.3}]
-vli 5.185 [expr {$yTB - 0.085}] [expr {$yD + 0.3}]
-hm1 $yTB 1.0 5.27 0.13
-foreach x {1.09 2.48 5.185} { mcon $x $yTB }
-mcon 0.30 $yP1
-via1 0.30 $yP1
-hm1 $yP1 3.12 6.08 0.13
-mcon 3.27 $yP1
+# ---------------------------------------------------------------- chain and its PMOS
+# chain vss at both ends; the right end reaches vss round the mid node
+vli 3.05 $Y_VSS [expr {$YN + 0.1}]
+hli $yb 5.06 5.4
+vli 5.4 $Y_VSS [expr {$yb + 0.085}]
+mcon 5.4 $Y_VSS
+# twin, top and mid straight up to the PMOS
+foreach x {3.58 4.055 4.53} { vli $x [expr {$YN + 0.1}] [expr {$YP + 0.3}] }
+# XMtwin (q) and XMtwinp (qb) gates jog left to the buses
+gate $X_TWIN $nTop [expr {$YQ + 0.075}]
+hpoly $YQ 3.1 [expr {$X_TWIN + 0.075}]
+pcon 3.1 $YQ h
+mcon 3.1 $YQ
+gate $X_TWIN [expr {$YQB - 0.075}] $YP
+hpoly $YQB 3.1 [expr {$X_TWIN + 0.075}]
+pcon 3.1 $YQB h
+mcon 3.1 $YQB
+# XMdis (qb) and XMdisp (q) gates jog right, clear of the mid node
+set y_dis [expr {$YQ + 0.2}]
+gate $X_DIS $nTop [expr {$y_dis + 0.075}]
+hpoly $y_dis [expr {$X_DIS - 0.075}] 5.7
+pcon 5.7 $y_dis v
+vli 5.7 $y_dis [expr {$YQB + 0.085}]
+mcon 5.7 $YQB
+set y_disp [expr {$YQB - 0.1}]
+gate $X_DIS [expr {$y_disp - 0.075}] $YP
+hpoly $y_disp [expr {$X_DIS - 0.075}] 6.15
+pcon 6.15 $y_disp h
+vli 6.15 [expr {$YQ - 0.085}] $y_disp
+mcon 6.15 $YQ
+# clamp (q) gate
+set y_clamp [expr {$nTop + 0.35}]
+gate $X_CLAMP $nTop $y_clamp
+hpoly $y_clamp [expr {$X_CLAMP - 0.075}] 5.35
+pcon 5.35 $y_clamp v
+vli 5.35 $y_clamp [expr {$YQ + 0.085}]
+mcon 5.35 $YQ
+# q and qb buses
+hm1 $YQ -0.1 6.3
+hm1 $YQB 0.62 5.85
+# top plate: chain and PMOS top to the riser, which runs up from the top bus
+mcon 4.055 $Y_JOG
+hm1 $Y_JOG 3.91 6.3
+via1 $X_TOP $Y_JOG
+via1 $X_TOP $Y_TOP
+vm2 $X_TOP [expr {$Y_TOP - 0.18}] $YLAND
 
-# tw18 gate to vss through a contact left of the stack
-gate 4.525 4.685 [expr {$yD - 0.13}]
-rect poly 3.945 4.685 4.6 5.015
-pcon 4.08 4.85 v
-rect li 3.995 4.685 4.39 5.015
-vli 4.305 4.515 [expr {$yD + 0.3}]
-vli 6.065 4.515 [expr {$yD + 0.3}]
-rect li 3.87 4.515 4.39 4.685
-rect li 5.98 4.515 6.5 4.685
-mcon 4.305 4.6
-mcon 6.065 4.6
+# ---------------------------------------------------------------- unit
+# The top plate lands on metal3 1.34 um above the unit, as the kit asks of
+# any other metal3, and reaches the riser there.
+rect m4 4.895 [expr {$Y_CAP + 0.9}] 5.305 [expr {$YLAND + 0.165}]
+rect m4 4.895 [expr {$YLAND - 0.165}] [expr {$X_TOP + 0.165}] [expr {$YLAND + 0.165}]
+via3 $X_TOP $YLAND
+via2 $X_TOP $YLAND
+hm3 $YLAND [expr {$X_TOP - 0.4}] [expr {$X_TOP + 0.4}] 0.165
+# bottom-plate tab above the unit for its vias; no via2 may sit under the MIM
+rect m3 2.4 [expr {$YTAB - 0.1}] 5.6 [expr {$YTAB + 0.2}]
 
-# stack gates: q on twin and clamp, qb on dis
-set dTop [expr {$yD + $W_DIS + 0.13}]
-foreach x {4.965 5.845} { gate $x $dTop $y1; pcon $x $y1 v; mcon $x $y1 }
-gate 5.405 $dTop $y2
-pcon 5.405 $y2 h
-mcon 5.405 $y2
-
-# access gates down to word-line contacts
-set eBot [expr {$yD - 0.13}]
-set ywl [dict get $T wl]
-gate 0.52 [expr {$ywl - 0.165}] $eBot
-rect poly 0.445 [expr {$ywl - 0.135}] 0.74 [expr {$ywl + 0.135}]
-pcon 0.74 $ywl h
-gate 3.52 [expr {$ywl - 0.165}] $eBot
-rect poly 3.30 [expr {$ywl - 0.135}] 3.595 [expr {$ywl + 0.135}]
-pcon 3.30 $ywl h
-
-# bit lines down to their pads; bl has its via in every cell
-vli 0.30 [expr {$yP2 - 0.085}] [expr {$yD + 0.3}]
-mcon 0.30 $yP2
-hm1 $yP2 0.155 0.88 0.13
-via1 0.70 $yP2
-vli 3.74 [expr {$yP2 - 0.085}] [expr {$yD + 0.3}]
-
-# pull-down sources
-foreach x {1.74 2.30} { vli $x [expr {$yv2 - 0.085}] [expr {$yD + 0.3}]; mcon $x $yv2 }
-
-# q and qb between the n and p devices
-rect li 0.655 5.3 1.385 5.5
-rect li 2.655 5.3 3.385 5.5
-vli 1.30 5.3 [expr {$yF + 0.3}]
-vli 2.74 5.3 [expr {$yF + 0.3}]
-gate 1.52 [expr {$yD + $W_PD}] $yF
-gate 2.52 [expr {$yD + $W_PD}] $yF
-
-# cross coupling: q to the 2.52 gate at y1, qb to the 1.52 gate at y2
-rect poly 1.835 [expr {$y1 - 0.135}] 2.595 [expr {$y1 + 0.135}]
-pcon 2.0 $y1 h
-hli $y1 1.215 2.085
-rect poly 1.445 [expr {$y2 - 0.135}] 2.165 [expr {$y2 + 0.135}]
-pcon 2.0 $y2 h
-hli $y2 1.915 2.825
-mcon 1.30 $y1
-mcon 2.74 $y2
-hm1 $y1 1.15 6.0 0.115
-hm1 $y2 2.59 5.55 0.115
-
-# supplies and taps
-foreach x {1.74 2.30} { vli $x [expr {$yF + 0.1}] [expr {$PY + 0.085}]; mcon $x $PY }
-rect nwell 0 6.99 $PX [expr {$PY + 0.5}]
-ntap 3.4 $PY
-ptap 1.2 $yv2
+# lines along the row
+foreach net {row g_mul wl} { hm1 [dict get $Z $net] 0 $PX }
+hm1 $Y_VSS 0 $PX 0.115
+hm1 $PY 0 $PX 0.12
+ntap 2.0 $PY
 save mac_cell
 
 # ---------------------------------------------------------------- dummy unit
-# Both plates on vss; LVS drops it as a shorted capacitor.
+# Both plates on vss; LVS drops it as a shorted capacitor. Its vss line is
+# drawn by the array.
 load mim_dummy -silent
 frame 0 0 0
-place mim [expr {2.15 - $MIM_DX}] 3.75
-top_landing $yv2
-rect m3 0.9 1.3 3.3 1.81
-via2 1.10 $yTab
-vm2 1.10 $yTab $yv2
-via1 1.10 $yv2
+place mim [expr {$X_CAP - $MIM_DX}] $Y_CAP
+# Its vias sit where the cells' column tracks leave room.
+rect m4 4.895 [expr {$Y_CAP + 0.9}] 5.305 [expr {$YLAND + 0.165}]
+rect m4 4.895 [expr {$YLAND - 0.165}] [expr {$X_TOP + 0.165}] [expr {$YLAND + 0.165}]
+via3 $X_TOP $YLAND
+via2 $X_TOP $YLAND
+hm3 $YLAND [expr {$X_TOP - 0.4}] [expr {$X_TOP + 0.4}] 0.165
+vm2 $X_TOP $Y_VSS $YLAND
+via1 $X_TOP $Y_VSS
+rect m3 2.08 [expr {$YTAB - 0.1}] 2.75 [expr {$YTAB + 0.2}]
+via2 $X_GRP $YTAB
+vm2 $X_GRP $Y_VSS $YTAB
+via1 $X_GRP $Y_VSS
 save mim_dummy
 
 # ---------------------------------------------------------------- array
@@ -330,216 +333,226 @@ set XL [expr {-$PX}]
 set XR [expr {6 * $PX}]
 set YB [expr {-$PY}]
 set YT [expr {($ROWS + 1) * $PY}]
+set RING_SHIFT {-2.5 2.8}  ;# side dummies moved out to make room for the straps
+set XE [expr {5 * $PX}]
+# Straps: g_row on metal3 and g_col on metal4 left of the array, g_mul, vss
+# and vdd on metal2 and g_grp on metal4 right of it.
+set X_STRAP_ROW -1.45
+set X_STRAP_COL -2.2
+set STRAP {g_mul 34.3 vss 34.9 vdd 35.6}
+set X_STRAP_GRP 36.4
 
 proc row_group {row} {
     global GROUP_ROWS
     foreach {k rows} $GROUP_ROWS { if {$row in $rows} { return $k } }
     return -1
 }
-proc flipped {row} { expr {$row % 2 != 0} }
+# Even rows are mirrored, so rows 2k and 2k+1 share the gate channel on
+# their common edge and rows 2k+1 and 2k+2 share an n-well.
+proc flipped {row} { expr {$row % 2 == 0} }
+proc cell_frame {x0 row} {
+    global PY
+    frame $x0 [expr {$row * $PY}] [flipped $row] $PY
+}
 
 set column_index 0
 foreach column $COLUMNS {
     set x0 [expr {$column_index * $PX}]
     for {set row 0} {$row < $ROWS} {incr row} {
-        frame $x0 [expr {$row * $PY}] [flipped $row]
+        cell_frame $x0 $row
         place mac_cell 0 0
         set group [row_group $row]
         if {$column eq "ref"} {
-            # row switch to rref, word line and bl to vdd, blb and g_mul to vss
-            mcon 1.88 $yP1
-            hm1 $yP1 1.70 2.06 0.13
-            via1 [dict get $S 4] $yP1
-            rect li 0.215 [expr {$ywl - 0.085}] 3.465 [expr {$ywl + 0.085}]
-            vli 0.30 [expr {$ywl - 0.085}] $yP2
-            vli 3.74 [expr {$yv2 - 0.085}] $yP2
-            rect li 3.655 4.515 3.87 4.685
+            # row switch to rref, word line and bl to vdd, blb and the mul gate to vss
+            vli 7.015 $yc5 1.8
+            mcon 7.015 1.8
+            hm1 1.8 [dict get $SLOT rref] 7.16
+            via1 [dict get $SLOT rref] 1.8
+            rect li -1.035 [expr {$Y_WL - 0.165}] -0.645 [expr {$Y_WL + 0.165}]
+            vli -0.95 $Y_WL [expr {$YN + 0.1}]
+            hli $Y_WL -0.95 $X_AXQB
+            hli $Y_G_MUL 4.055 $X_MUL
             # The reference cells of one group are alike to LVS; names on
             # their bit nodes keep them apart in the extracted netlist.
-            name_net xr${row}ref_q m1 1.5 [expr {$y1 - 0.1}] 1.7 [expr {$y1 + 0.1}]
-            name_net xr${row}ref_qb m1 3.0 [expr {$y2 - 0.1}] 3.2 [expr {$y2 + 0.1}]
+            name_net xr${row}ref_q m1 1.5 [expr {$YQ - 0.05}] 1.6 [expr {$YQ + 0.05}]
+            name_net xr${row}ref_qb m1 2.2 [expr {$YQB - 0.05}] 2.3 [expr {$YQB + 0.05}]
             if {$group >= 0} {
-                via1 [dict get $S 12] $yP1
-                via2 [dict get $S [dict get $REF_TRACKS bpy$group]] $yTab
+                via1 [dict get $BUNDLE ys] $Y_TOP
+                via2 [dict get $SLOT bpy$group] $YTAB
             } else {
-                via1 [dict get $S 11] $yP1
-                via2 [dict get $S 2] $yTab
+                via1 [dict get $BUNDLE vref] $Y_TOP
+                via2 [dict get $SLOT vss_ref] $YTAB
             }
         } else {
-            mcon 1.88 [dict get $T row]
-            mcon 0.74 $ywl
-            mcon 3.30 $ywl
-            mcon 3.74 $yP2
-            hm1 $yP2 2.52 3.885 0.13
-            via1 [dict get $S 6] $yP2
+            vli 7.015 $yc5 [expr {$Y_ROW + 0.085}]
+            mcon 7.015 $Y_ROW
+            mcon $X_AXQ $Y_WL
+            mcon $X_AXQB $Y_WL
+            mcon $X_MUL $Y_G_MUL
             if {$group == $column} {
-                via1 [dict get $S 10] $yP1
-                via2 [dict get $S 3] $yTab
+                via1 [dict get $BUNDLE xs] $Y_TOP
+                via2 [dict get $SLOT bp] $YTAB
             } else {
-                via1 [dict get $S 11] $yP1
-                via2 [dict get $S 2] $yTab
+                via1 [dict get $BUNDLE vref] $Y_TOP
+                via2 [dict get $SLOT vss] $YTAB
             }
         }
     }
     incr column_index
 }
 
-# dummy ring
+# dummy ring; the side columns sit further out, clear of the straps
 for {set row -1} {$row <= $ROWS} {incr row} {
     foreach c {-1 0 1 2 3 4 5} {
         if {$row >= 0 && $row < $ROWS && $c >= 0 && $c <= 4} continue
-        frame [expr {$c * $PX}] [expr {$row * $PY}] [flipped $row]
+        set shift [expr {$c < 0 ? [lindex $RING_SHIFT 0] : ($c > 4 ? [lindex $RING_SHIFT 1] : 0)}]
+        cell_frame [expr {$c * $PX + $shift}] $row
         place mim_dummy 0 0
     }
 }
 
-# straps from the array's left edge: supplies outside the ring, gate lines
-# inside its left column, clear of the dummy units' vias at 1.10 and 3.50
-set STRAPS {vss -0.7 vdd -1.3 g_row 4.4 g_col 2.7 g_grp 1.9 g_mul 0.3}
-set XS [expr {$XL - 1.6}]
-set XE [expr {5 * $PX}]
+# ---------------------------------------------------------------- gate channels
+# Each channel carries the stacks from the shared gates to the metal4 lines:
+# g_grp straight up at its own gate, g_row and g_col through one metal2
+# window at the pair's shared drain. Their metal3 stays 1.34 um from the
+# units, so the outer lines climb the last stretch on metal4.
+set Y_OUT 0.9
+for {set edge 1} {$edge < $ROWS} {incr edge 2} {
+    for {set c 0} {$c < 5} {incr c} {
+        frame [expr {$c * $PX}] [expr {$edge * $PY}] 0
+        pcon $X_GRP 0 h
+        mcon $X_GRP 0
+        via1 $X_GRP 0
+        via2 $X_GRP 0
+        via3 $X_GRP 0
+        hm3 0 [expr {$X_GRP - 0.21}] [expr {$X_GRP + 0.21}] 0.29
 
-# Gate channels on every even row edge hold the gate contacts and an li strip
-# of vss for the substrate taps and the gates tied to vss, which carry no
-# current. The reference column ties its mul gates to that strip.
-for {set edge 0} {$edge <= $ROWS} {incr edge 2} {
-    set column_index 0
-    foreach column $COLUMNS {
-        frame [expr {$column_index * $PX}] [expr {$edge * $PY}] 0
-        foreach {line x} $GATE_X {
-            gate $x -1.9 1.9
-            set y [expr {$column eq "ref" && $line eq "g_mul" ? 0 : [dict get $CHANNEL $line]}]
-            pcon $x $y v
-            if {$y != 0} { mcon $x $y }
+        foreach {net x side} [list g_row $X_ROW 1 g_col $X_COL -1] {
+            set yp [expr {0.12 * $side}]
+            set yc [expr {0.32 * $side}]
+            set yv [expr {$Y_OUT * $side}]
+            pcon $x $yp h
+            mcon $x $yp
+            rect m1 [expr {min($x, $X_TOP) - 0.18}] $yp [expr {max($x, $X_TOP) + 0.18}] [expr {$yp + 0.14 * $side}]
+            via1 $X_TOP $yc
+            via2 $X_TOP $yc
+            vm3 $X_TOP $yc $yv 0.21
+            via3 $X_TOP $yv
+            vm4 $X_TOP $yv [dict get $CHANNEL $net] 0.165
         }
-        square 2.18 0 0.085; paint psc
-        rect psd 1.975 -0.125 2.385 0.125
-        incr column_index
     }
     frame 0 [expr {$edge * $PY}] 0
-    set xv [expr {$XL + [dict get $STRAPS vss]}]
-    hli 0 [expr {$xv - 0.2}] $XE
-    mcon $xv 0
-    via1 $xv 0
-    foreach {line y} $CHANNEL {
-        set xs [expr {$XL + [dict get $STRAPS $line] - 0.2}]
-        hm1 $y $xs $XE 0.07
-        via1 [expr {$XL + [dict get $STRAPS $line]}] $y
-    }
+    hm4 [dict get $CHANNEL g_grp] 0 [expr {$X_STRAP_GRP + 0.15}]
+    hm4 [dict get $CHANNEL g_row] [expr {$X_STRAP_ROW - 0.15}] $XE
+    hm4 [dict get $CHANNEL g_col] [expr {$X_STRAP_COL - 0.15}] $XE
+    via3 $X_STRAP_ROW [dict get $CHANNEL g_row]
 }
 
-# row tracks, metal1
+# ---------------------------------------------------------------- lines along the rows
+# The cells carry their own lines; these reach the ports and straps.
+set x_port -1.15
 for {set row -1} {$row <= $ROWS} {incr row} {
-    frame 0 [expr {$row * $PY}] [flipped $row]
-    hm1 $yv2 $XS $XR 0.115
+    cell_frame 0 $row
+    hm1 $Y_VSS [expr {$XL + [lindex $RING_SHIFT 0]}] [expr {$XR + [lindex $RING_SHIFT 1]}] 0.115
+    via1 [dict get $STRAP vss] $Y_VSS
     if {$row < 0 || $row >= $ROWS} continue
-    hm1 $PY $XS $XR 0.12
-    foreach line {row wl} {
-        set y [dict get $T $line]
-        hm1 $y [expr {$XL - 0.4}] $XR
-        label_on $line$row m1 [expr {$XL - 0.4}] [expr {$y - 0.085}] [expr {$XL - 0.1}] [expr {$y + 0.085}]
-    }
+    hm1 $PY 0 [expr {[dict get $STRAP vdd] + 0.15}] 0.12
+    via1 [dict get $STRAP vdd] $PY
+    hm1 $Y_G_MUL $XE [expr {[dict get $STRAP g_mul] + 0.15}]
+    via1 [dict get $STRAP g_mul] $Y_G_MUL
+    hm1 $Y_ROW $x_port [expr {$XE + 0.45}]
+    hm1 $Y_WL $x_port 0
+    port_on row$row m1 $x_port [expr {$Y_ROW - 0.07}] [expr {$x_port + 0.3}] [expr {$Y_ROW + 0.07}]
+    port_on wl$row m1 $x_port [expr {$Y_WL - 0.07}] [expr {$x_port + 0.3}] [expr {$Y_WL + 0.07}]
 }
 
-# left straps, metal2
-frame 0 0 0
-# Gate-line straps are narrow and 1 um apart, because their coupling adds to
-# the boosted lines' load.
-foreach {net dx} $STRAPS {
-    if {[string match g_* $net]} {
-        vm2 [expr {$XL + $dx}] -1.8 [expr {$ROWS * $PY + 1.8}] 0.1
-    } else {
-        vm2 [expr {$XL + $dx}] [expr {$YB - 0.3}] [expr {$YT + 0.3}] 0.2
-    }
-}
-for {set row -1} {$row <= $ROWS} {incr row} {
-    frame 0 [expr {$row * $PY}] [flipped $row]
-    via1 [expr {$XL + [dict get $STRAPS vss]}] $yv2
-    if {$row < 0 || $row >= $ROWS} continue
-    via1 [expr {$XL + [dict get $STRAPS vdd]}] $PY
-}
-frame 0 0 0
-foreach {net dx} $STRAPS {
-    set x [expr {$XL + $dx}]
-    if {[string match g_* $net]} {
-        label_on $net m2 [expr {$x - 0.1}] -1.8 [expr {$x + 0.1}] -1.4
-    } else {
-        label_on $net m2 [expr {$x - 0.2}] [expr {$YB - 0.3}] [expr {$x + 0.2}] [expr {$YB + 0.1}]
-    }
-}
-
-# column tracks, metal2, symmetric about the array centre except X and Y.
-# The cell's top bus ends under X and not under Y; Y's stubs and shields run
-# on below the array by Y_TRIM to make up the difference.
+# ---------------------------------------------------------------- tracks along the columns
 set EXT 2.6
-set Y_TRIM 4.6
+set Y_MID [expr {7 * $PY + $Y_VSS}]   ;# vss line of row 7, where the vss tracks tie
+set Y_TRIM 1.8          ;# Y's stubs stop short of the top of the ring to match C_X
 set column_index 0
 foreach column $COLUMNS {
     set x0 [expr {$column_index * $PX}]
     frame $x0 0 0
-    set tracks [expr {$column eq "ref" ? $REF_TRACKS : $BIT_TRACKS}]
-    dict for {net slot} $tracks {
-        set x [dict get $S $slot]
+    dict for {net x} $BUNDLE {
         switch $net {
-            xs      { vm2 $x $YB [expr {$YT + 1.0}] }
-            ys      { vm2 $x [expr {$YB - 1.0 - $Y_TRIM}] $YT }
-            vref    { vm2 $x [expr {$YB - 2.0}] [expr {$YT + 2.0}] }
-            shield_x {
-                vm2 $x [expr {$YB - 1.0}] [expr {$YT + 1.0}]
-                via1 $x [expr {$ROWS * $PY / 2 + $yv2}]
-            }
-            shield_y {
-                vm2 $x [expr {$YB - 1.0 - $Y_TRIM}] [expr {$YT + 1.0}]
-                via1 $x [expr {$ROWS * $PY / 2 + $yv2}]
-            }
-            default { vm2 $x [expr {$YB - $EXT}] [expr {$YT + $EXT}] }
+            xs   { vm2 $x $YB [expr {$YT + 1.0}] 0.1 }
+            ys   { vm2 $x [expr {$YB - 1.0}] [expr {$YT - $Y_TRIM}] 0.1 }
+            vref { vm2 $x [expr {$YB - 2.0}] [expr {$YT + 2.0}] 0.1 }
+            sx   { vm2 $x [expr {$YB - 1.0}] [expr {$YT + 1.0}] 0.1 }
+            sy   { vm2 $x [expr {$YB - 1.0}] [expr {$YT + 1.0}] 0.1 }
         }
     }
+    # shields to vss at the array centre
+    foreach net {sx sy} { via1 [dict get $BUNDLE $net] $Y_MID }
     if {$column eq "ref"} {
-        # bl of the reference cells is vdd: tie its track to every vdd rail
-        for {set row 0} {$row < $ROWS} {incr row 2} { via1 [dict get $S 1] [expr {($row + 1) * $PY}] }
-        set ports {rref rref bpy0 bpy0 bpy1 bpy1 bpy2 bpy2 bpy3 bpy3}
+        set tracks {vss_ref "" bpy0 bpy0 bpy1 bpy1 bpy2 bpy2 bpy3 bpy3 rref rref bl ""}
+        set X_REF_BL [expr {$x0 + [dict get $SLOT bl]}]
     } else {
-        set ports [list bl bl$column blb blb$column bp bpx$column]
+        set tracks [list blb blb$column bp bpx$column vss "" bl bl$column]
     }
-    foreach {track net} $ports {
-        set x [dict get $S [dict get $tracks $track]]
-        label_on $net m2 [expr {$x - 0.1}] [expr {$YB - $EXT}] [expr {$x + 0.1}] [expr {$YB - $EXT + 0.4}]
+    foreach {slot port} $tracks {
+        set x [dict get $SLOT $slot]
+        vm2 $x [expr {$YB - $EXT}] [expr {$YT + $EXT}]
+        if {$port ne ""} {
+            port_on $port m2 [expr {$x - 0.07}] [expr {$YB - $EXT}] [expr {$x + 0.07}] [expr {$YB - $EXT + 0.4}]
+        }
     }
+    # vss tracks to the vss line at the array centre
+    foreach slot {vss vss_ref} {
+        if {[dict exists $tracks $slot]} { via1 [dict get $SLOT $slot] $Y_MID }
+    }
+    vm2 [dict get $SLOT col] [expr {$YB - $EXT}] [expr {$YT + $EXT}]
     incr column_index
 }
+# the column line at the right edge gets the left neighbour's bl track of the others
+frame $XE 0 0
+vm2 [dict get $SLOT bl] [expr {$YB - $EXT}] [expr {$YT + $EXT}]
+via1 [dict get $SLOT bl] $Y_MID
 
-# a vss track in the ring where a neighbouring column's shield would be,
-# so that col0 sees the same neighbours as the other column lines
-frame [expr {-$PX}] 0 0
-vm2 [dict get $S 13] [expr {$YB - 1.0}] [expr {$YT + 1.0}]
-via1 [dict get $S 13] [expr {$ROWS * $PY / 2 + $yv2}]
+# ---------------------------------------------------------------- straps
+frame 0 0 0
+foreach {net half} {g_mul 0.1 vss 0.2 vdd 0.2} {
+    set x [dict get $STRAP $net]
+    set y0 [expr {$YB - ($net eq "vdd" ? $EXT : 0.4)}]
+    vm2 $x $y0 $YT $half
+    port_on $net m2 [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$y0 + 0.4}]
+}
+foreach {net x layer} [list g_row $X_STRAP_ROW m3 g_col $X_STRAP_COL m4 g_grp $X_STRAP_GRP m4] {
+    set y1 [expr {$PY + [dict get $CHANNEL $net] - 0.8}]
+    set y2 [expr {15 * $PY + [dict get $CHANNEL $net] + 0.15}]
+    vline $layer $x $y1 $y2 0.15
+    port_on $net $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] [expr {$y1 + 0.4}]
+}
+
 
 # ---------------------------------------------------------------- X, Y and vref trunks
 # X runs above the array and Y below it as its mirror image about the array
 # centre, on metal3, each with the same stubs, crossings and reset device.
-set xa -0.5                ;# past col0, so every column line crosses the trunks alike
-set xb [expr {4 * $PX + [dict get $S 12] + 0.3}]
+# The resets sit left of the array, past bl0, so every column track crosses
+# the trunks alike.
+set xr -2.0
+set xa [expr {$xr - 0.6}]
+set xb [expr {4 * $PX + [dict get $BUNDLE sy] + 0.4}]
 set yX [expr {$YT + 0.8}]
 set yV [expr {$YT + 1.8}]
-set yG [expr {$YT + 3.95}]
-set xG [expr {$xb + 3.0}]
-set MIRROR [expr {($ROWS - 1) * $PY}]
+set xG -3.65               ;# g_rst strap
+set MIRROR [expr {$ROWS * $PY}]
 
 proc trunk_side {net slot flip} {
-    global xa xb yX yV yG xG MIRROR PX S W_RST L_SW
-    frame 0 [expr {$flip ? $MIRROR : 0}] $flip
-    hm3 $yX $xa [expr {$xb + 1.2}]
-    hm3 $yV $xa [expr {$xb + 2.0}]
+    global xa xb xr yX yV xG MIRROR PX BUNDLE W_RST L_SW
+    frame 0 0 $flip $MIRROR
+    hm3 $yX $xa $xb 0.2
+    hm3 $yV $xa [expr {4 * $PX + 6.5}] 0.2
     for {set c 0} {$c < 5} {incr c} {
         set x0 [expr {$c * $PX}]
-        via2 [expr {$x0 + [dict get $S $slot]}] $yX
-        via2 [expr {$x0 + [dict get $S 11]}] $yV
+        via2 [expr {$x0 + [dict get $BUNDLE $slot]}] $yX
+        via2 [expr {$x0 + [dict get $BUNDLE vref]}] $yV
     }
-    # reset device: drain on the trunk, source on vref, gate to g_rst
-    set xr [expr {$xb + 1.4}]
+    # reset: drain on the trunk, source on vref, gate to g_rst
     place dev_rst $xr $yX
-    foreach x [list [expr {$xr - 0.395}]] { mcon $x $yX; via1 $x $yX; via2 $x $yX }
+    set xd [expr {$xr - 0.395}]
+    mcon $xd $yX; via1 $xd $yX; via2 $xd $yX
     set xs [expr {$xr + 0.395}]
     vli $xs $yX [expr {$yV + 0.085}]
     mcon $xs $yV; via1 $xs $yV; via2 $xs $yV
@@ -547,86 +560,143 @@ proc trunk_side {net slot flip} {
     gate $xr [expr {$yX + $W_RST / 2}] $yp $L_SW
     pcon $xr $yp v
     mcon $xr $yp
-    hm1 $yp [expr {$xr - 0.2}] [expr {$xG + 0.2}] 0.115
+    hm1 $yp [expr {$xG - 0.2}] [expr {$xr + 0.2}] 0.115
     via1 $xG $yp
-    label_on $net m3 $xa [expr {$yX - 0.2}] [expr {$xa + 0.4}] [expr {$yX + 0.2}]
+    port_on $net m3 $xa [expr {$yX - 0.2}] [expr {$xa + 0.4}] [expr {$yX + 0.2}]
 }
-trunk_side xs 10 0
-trunk_side ys 12 1
+trunk_side xs xs 0
+trunk_side ys ys 1
 frame 0 0 0
-vm2 $xG [expr {$MIRROR + $PY - $yG - 0.2}] [expr {$yG + 0.2}] 0.2
-label_on g_rst m2 [expr {$xG - 0.2}] [expr {$yG - 0.6}] [expr {$xG + 0.2}] [expr {$yG - 0.2}]
-label_on vref m3 $xa [expr {$yV - 0.2}] [expr {$xa + 0.4}] [expr {$yV + 0.2}]
+port_on vref m3 $xa [expr {$yV - 0.2}] [expr {$xa + 0.4}] [expr {$yV + 0.2}]
 
 # ---------------------------------------------------------------- column-line devices
-# Each column line ends above the X trunk in its reset device and balance load.
-# Drains reach the line on a metal3 spine, sources and gates go to vss.
-set yR  [expr {$YT + 3.3}]
-set BAL_HALF [expr {$BAL_W / $BAL_NF / 2}]
-set BAL_PITCH [expr {2 * $BAL_HALF + 1.6}]
-set yB0 [expr {$yG + 1.65 + $BAL_HALF}]
-set yVSS [expr {$yB0 + ($BAL_COUNT - 1) * $BAL_PITCH + $BAL_HALF + 0.6}]
+# Each column line ends above the X trunk in its reset and its balance: the
+# top plate of a weight-1 cell without its unit, BALANCE_COPIES times over,
+# each device a finger of a strip, gates on vss or vdd and twin shared.
+set yR [expr {$YT + 3.3}]
+set yG [expr {$yR + $W_RST / 2 + 0.45}]
 frame 0 0 0
-hm1 $yG [dict get $S 0] [expr {$xG + 0.2}] 0.115
+hm1 $yG [expr {$xG - 0.2}] [expr {4 * $PX + [dict get $SLOT col] + 0.6}] 0.115
+vm2 $xG [expr {$MIRROR - $yG}] [expr {$yG + 0.2}] 0.2
 via1 $xG $yG
-hm1 $yVSS [expr {$XL + [dict get $STRAPS vss] - 0.2}] [expr {5 * $PX}] 0.13
-vm2 [expr {$XL + [dict get $STRAPS vss]}] $YT [expr {$yVSS + 0.2}] 0.2
-via1 [expr {$XL + [dict get $STRAPS vss]}] $yVSS
+port_on g_rst m2 [expr {$xG - 0.2}] [expr {$MIRROR - $yG - 0.2}] [expr {$xG + 0.2}] [expr {$MIRROR - $yG + 0.2}]
+set X_BAL {vss 0.3 vdd 0.7 twin 4.795 line 5.515}
 for {set c 0} {$c < 5} {incr c} {
     set x0 [expr {$c * $PX}]
-    set xc [expr {$x0 + [dict get $S 0]}]
-    # line to its spine
-    vm2 $xc [expr {$YT + $EXT - 0.2}] [expr {$YT + $EXT + 0.2}] 0.14
-    via2 $xc [expr {$YT + $EXT}]
-    vm3 $xc [expr {$YT + $EXT - 0.2}] [expr {$yVSS - 0.6}]
+    frame $x0 0 0
+    set xc [dict get $SLOT col]
+    vm2 $xc [expr {$YT + $EXT}] $yR
     # reset
-    set xr [expr {$x0 + 1.2}]
+    set xr [expr {$xc + 0.395}]
     place dev_rst $xr $yR
-    set xd [expr {$xr - 0.395}]
-    mcon $xd $yR; via1 $xd $yR; via2 $xd $yR
-    hm3 $yR $xc $xd 0.2
+    mcon $xc $yR; via1 $xc $yR
     set xs [expr {$xr + 0.395}]
     mcon $xs $yR; via1 $xs $yR; via2 $xs $yR
-    vm3 $xs $yV $yR 0.16
+    vm3 $xs $yV $yR 0.2
     gate $xr [expr {$yR + $W_RST / 2}] $yG $L_SW
     pcon $xr $yG v
     mcon $xr $yG
-    # balance load
-    set xm [expr {$x0 + $PX / 2}]
-    set xv [expr {$x0 + $PX - 0.22}]
-    vm2 $xv [expr {$yB0 - $BAL_HALF - 0.9}] [expr {$yVSS + 0.2}] 0.14
-    via1 $xv $yVSS
-    for {set k 0} {$k < $BAL_COUNT} {incr k} {
-        set yc [expr {$yB0 + $k * $BAL_PITCH}]
-        place dev_bal $xm $yc
-        set first [expr {-($BAL_NF - 1) * 0.395 - 0.395}]
-        for {set i 0} {$i <= $BAL_NF} {incr i} {
-            set x [expr {$xm + $first + $i * 0.79}]
-            set y [expr {$i % 2 == 0 ? $yc + $BAL_HALF - 0.5 : $yc - $BAL_HALF + 0.5}]
-            mcon $x $y; via1 $x $y
-        }
-        set last [expr {$BAL_NF - $BAL_NF % 2}]
-        hm2 [expr {$yc + $BAL_HALF - 0.5}] $xc [expr {$xm + $first + $last * 0.79 + 0.2}]
-        via2 $xc [expr {$yc + $BAL_HALF - 0.5}]
-        hm2 [expr {$yc - $BAL_HALF + 0.5}] [expr {$xm + $first + 0.59}] $xv
-        # gates to vss along a poly bar under the fingers
-        set yb [expr {$yc - $BAL_HALF - 0.4}]
-        for {set i 0} {$i < $BAL_NF} {incr i} {
-            gate [expr {$xm + $first + 0.395 + $i * 0.79}] $yb [expr {$yc - $BAL_HALF}] $L_SW
-        }
-        rect poly [expr {$xm + $first + 0.145}] [expr {$yb - 0.2}] [expr {$xm - $first - 0.145}] $yb
-        set xp [expr {$xm + $first + 1.185}]
-        pcon $xp [expr {$yb - 0.1}] h
-        mcon $xp [expr {$yb - 0.1}]
-        # substrate tap midway to the device below, clear of the n-tip implant
-        set xt [expr {$x0 + 0.5}]
-        set yt [expr {$yc - $BAL_HALF - 0.94}]
-        hm1 [expr {$yb - 0.1}] $xt $xv 0.115
-        via1 $xv [expr {$yb - 0.1}]
-        mvtap $xt $yt
-        rect m1 [expr {$xt - 0.115}] $yt [expr {$xt + 0.115}] [expr {$yb - 0.1}]
-    }
 }
+
+# A strip of n fingers on one diffusion, from x0, with its contacts joined on
+# metal1: even contacts below the strip to net s, odd ones above to net d.
+# The gates are tied by a poly bar above the strip that runs left to the
+# rail of their net. The straps reach the column's metal2 of their nets.
+proc strip {x0 y0 spec n} {
+    global X_BAL
+    lassign $spec w L pitch diff gatetype cont s d g
+    set xe [expr {$x0 + 0.29 + $n * $pitch}]
+    rect $diff $x0 $y0 $xe [expr {$y0 + $w}]
+    set ybar [expr {$y0 + $w + 0.3}]
+    set ys [expr {$y0 - 0.45}]
+    set yd [expr {$y0 + $w + 0.7}]
+    for {set i 0} {$i < $n} {incr i} {
+        set xg [expr {$x0 + 0.145 + ($i + 0.5) * $pitch}]
+        rect $gatetype [expr {$xg - $L / 2}] $y0 [expr {$xg + $L / 2}] [expr {$y0 + $w}]
+        rect poly [expr {$xg - $L / 2}] [expr {$y0 - 0.13}] [expr {$xg + $L / 2}] $y0
+        rect poly [expr {$xg - $L / 2}] [expr {$y0 + $w}] [expr {$xg + $L / 2}] [expr {$ybar + 0.1}]
+    }
+    set xr [dict get $X_BAL $g]
+    rect poly $xr [expr {$ybar - 0.1}] [expr {$x0 + 0.145 + ($n - 0.5) * $pitch + $L / 2}] [expr {$ybar + 0.1}]
+    pcon $xr $ybar h
+    mcon $xr $ybar
+    via1 $xr $ybar
+    set xmin {}
+    set xmax {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set xc [expr {$x0 + 0.145 + $i * $pitch}]
+        rect $cont [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
+        if {$i % 2 == 0} {
+            vli $xc $ys [expr {$y0 + $w + 0.02}]
+            mcon $xc $ys
+        } else {
+            vli $xc [expr {$y0 - 0.02}] $yd
+            mcon $xc $yd
+        }
+    }
+    foreach {net y} [list $s $ys $d $yd] {
+        set xn [dict get $X_BAL $net]
+        set first [expr {$net eq $s ? 0 : 1}]
+        set last [expr {$n - ($n - $first) % 2}]
+        set xa [expr {min($xn, $x0 + 0.145 + $first * $pitch) - 0.145}]
+        set xb [expr {max($xn, $x0 + 0.145 + $last * $pitch) + 0.145}]
+        hm1 $y $xa $xb 0.115
+        via1 $xn $y
+    }
+    return [expr {$yd + 0.115}]
+}
+
+# strips of each device of the copies: w, L, finger pitch, layers, s, d, gate
+set BAL_STRIPS [list \
+    "$W_SW $L_SW 0.79 mvndiff mvnmos mvndiffc vss line vss"  [expr {3 * $BALANCE_COPIES}] 6 \
+    "$W_MUL $L_SW 0.79 mvndiff mvnmos mvndiffc vss twin vss" $BALANCE_COPIES 6 \
+    "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc vss line vss"      $BALANCE_COPIES 11 \
+    "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc twin line vdd"     $BALANCE_COPIES 11 \
+    "$W_N $L_LV 0.44 ndiff nmos ndiffc vss twin vss"         $BALANCE_COPIES 11 \
+    "$W_P $L_LV 0.44 pdiff pmos pdiffc vss line vdd"         $BALANCE_COPIES 11 \
+    "$W_P $L_LV 0.44 pdiff pmos pdiffc twin line vss"        $BALANCE_COPIES 11]
+set X_STRIP 1.15
+for {set c 0} {$c < 5} {incr c} {
+    frame [expr {$c * $PX}] 0 0
+    set y [expr {$yG + 0.9}]
+    set ywell {}
+    foreach {spec total per} $BAL_STRIPS {
+        if {[lindex $spec 3] eq "pdiff" && $ywell eq ""} {
+            set y [expr {$y + 0.5}]
+            set ywell [expr {$y - 0.9}]
+        }
+        for {set done 0} {$done < $total} {incr done $n} {
+            set n [expr {min($per, $total - $done)}]
+            set y [expr {[strip $X_STRIP [expr {$y + 0.6}] $spec $n] + 0.2}]
+        }
+    }
+    rect nwell -0.1 $ywell [expr {$PX + 0.1}] [expr {$y + 0.5}]
+    ntap 3.0 [expr {$y + 0.1}]
+    hm1 [expr {$y + 0.1}] [dict get $X_BAL vdd] 3.2 0.115
+    via1 [dict get $X_BAL vdd] [expr {$y + 0.1}]
+    dict for {net x} $X_BAL { vm2 $x [expr {$net eq "line" ? $yR : $yG + 0.5}] [expr {$y + 0.3}] }
+    set Y_BAL_TOP $y
+}
+# the balance rails to the supply straps
+frame 0 0 0
+foreach net {vss vdd} {
+    set yr [expr {$Y_BAL_TOP + ($net eq "vss" ? 0.7 : 1.2)}]
+    set xs [dict get $STRAP $net]
+    hm1 $yr [dict get $X_BAL $net] [expr {$xs + 0.2}] 0.115
+    for {set c 0} {$c < 5} {incr c} {
+        set x [expr {$c * $PX + [dict get $X_BAL $net]}]
+        vm2 $x [expr {$Y_BAL_TOP + 0.2}] [expr {$yr + 0.18}]
+        via1 $x $yr
+    }
+    vm2 $xs $YT [expr {$yr + 0.18}] 0.2
+    via1 $xs $yr
+}
+# bl of the reference cells is vdd, tied below the array, where the other
+# column tracks only end
+set yr [expr {$YB - $EXT + 0.6}]
+hm1 $yr [expr {$X_REF_BL - 0.2}] [expr {[dict get $STRAP vdd] + 0.2}] 0.115
+via1 $X_REF_BL $yr
+via1 [dict get $STRAP vdd] $yr
 
 save mac_array
 gds write mac_array.gds
