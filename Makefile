@@ -13,6 +13,7 @@ BUILD   := build
 RUN      = $(PYTHON) -m mactools.ngrun --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 SEQ_VVP  = $(BUILD)/rtl/mac_sequencer.vvp
 LAYOUT   = $(BUILD)/layout/mac_array.gds
+BITLINE  = $(BUILD)/layout/bitline.gds
 EXTRACTED = $(BUILD)/extracted/mac_array.spice
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  = $(wildcard signoff/*.toml)
@@ -59,10 +60,16 @@ wake: setup rtl
 	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)
 
 # ------------------------------------------------------------ layout and extraction
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(BITLINE)
 
-$(LAYOUT): layout/mac_array.tcl
+# the drawn balance must hold as many copies as the array netlist
+$(LAYOUT): layout/mac_array.tcl layout/draw.tcl mactools/array_netlist.py
+	$(PYTHON) -m mactools.array_netlist --check-layout layout/mac_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mac_array.tcl
+	test -s $@
+
+$(BITLINE): layout/bitline.tcl layout/draw.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bitline.tcl
 	test -s $@
 
 # the picture in doc/, drawn with the Python that carries the klayout module
@@ -89,7 +96,7 @@ test: pytest signoff
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@test -n "$(filter-out $(LOCKED),$(CONFIGS))" || { echo "no configuration in signoff/"; exit 1; }
 	@start=$$(date +%s); \
 	for config in $(filter-out $(LOCKED),$(CONFIGS)); do \

@@ -19,7 +19,7 @@ set MIM_W    3.5     ;# cap_mim_m3_1 unit
 
 # Top-plate copies on each column line; must equal BALANCE_COPIES in
 # mactools/array_netlist.py, which the unit tests check.
-set BALANCE_COPIES 17
+set BALANCE_COPIES 29
 
 # ---------------------------------------------------------------- floorplan
 set PX 6.72             ;# cell pitch along a row
@@ -72,10 +72,11 @@ set YLAND 7.555         ;# top-plate landing, 1.34 um above the unit
 set CHANNEL {g_grp 0 g_row 1.8 g_col -1.8}
 
 snap internal
-# Start from empty cells: load would read back an older .mag of the same name.
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
+# Start from empty cells in a folder of its own: load would read back an
+# older .mag of the same name.
+file delete -force build/layout/array_cells
+file mkdir build/layout/array_cells
+cd build/layout/array_cells
 
 # ---------------------------------------------------------------- devices
 device dev_sw  sky130_fd_pr__nfet_g5v0d10v5 [list w $W_SW l $L_SW]
@@ -598,84 +599,108 @@ for {set c 0} {$c < 5} {incr c} {
     mcon $xr $yG
 }
 
-# A strip of n fingers on one diffusion, from x0, with its contacts joined on
-# metal1: even contacts below the strip to net s, odd ones above to net d.
-# The gates are tied by a poly bar above the strip that runs left to the
-# rail of their net. The straps reach the column's metal2 of their nets.
-proc strip {x0 y0 spec n} {
+# A strip of n fingers on one diffusion, from x0, its contacts joined on
+# metal1: even contacts to net s, odd ones to net d. Going up, s lies below
+# the strip and d above; going down, the reverse. The gates are tied by a poly
+# bar on the d side that runs left to the rail of their net, and each strap
+# reaches the column's metal2 of its net. ys0 is the strap on the lower side;
+# the proc returns the strap on the upper side, which the next strip shares
+# when their nets agree.
+proc strip {x0 ys0 spec n up} {
     global X_BAL
     lassign $spec w L pitch diff gatetype cont s d g
+    set lower [expr {$up ? 0.45 : 0.7}]
+    set y0 [expr {$ys0 + $lower}]
+    set y1 [expr {$y0 + $w}]
+    set ys1 [expr {$y1 + ($up ? 0.7 : 0.45)}]
+    set yd [expr {$up ? $ys1 : $ys0}]
+    set yss [expr {$up ? $ys0 : $ys1}]
+    set ybar [expr {$up ? $y1 + 0.3 : $y0 - 0.3}]
     set xe [expr {$x0 + 0.29 + $n * $pitch}]
-    rect $diff $x0 $y0 $xe [expr {$y0 + $w}]
-    set ybar [expr {$y0 + $w + 0.3}]
-    set ys [expr {$y0 - 0.45}]
-    set yd [expr {$y0 + $w + 0.7}]
+    rect $diff $x0 $y0 $xe $y1
     for {set i 0} {$i < $n} {incr i} {
         set xg [expr {$x0 + 0.145 + ($i + 0.5) * $pitch}]
-        rect $gatetype [expr {$xg - $L / 2}] $y0 [expr {$xg + $L / 2}] [expr {$y0 + $w}]
-        rect poly [expr {$xg - $L / 2}] [expr {$y0 - 0.13}] [expr {$xg + $L / 2}] $y0
-        rect poly [expr {$xg - $L / 2}] [expr {$y0 + $w}] [expr {$xg + $L / 2}] [expr {$ybar + 0.1}]
+        rect $gatetype [expr {$xg - $L / 2}] $y0 [expr {$xg + $L / 2}] $y1
+        if {$up} {
+            rect poly [expr {$xg - $L / 2}] [expr {$y0 - 0.13}] [expr {$xg + $L / 2}] $y0
+            rect poly [expr {$xg - $L / 2}] $y1 [expr {$xg + $L / 2}] [expr {$ybar + 0.1}]
+        } else {
+            rect poly [expr {$xg - $L / 2}] [expr {$ybar - 0.1}] [expr {$xg + $L / 2}] $y0
+            rect poly [expr {$xg - $L / 2}] $y1 [expr {$xg + $L / 2}] [expr {$y1 + 0.13}]
+        }
     }
     set xr [dict get $X_BAL $g]
     rect poly $xr [expr {$ybar - 0.1}] [expr {$x0 + 0.145 + ($n - 0.5) * $pitch + $L / 2}] [expr {$ybar + 0.1}]
     pcon $xr $ybar h
     mcon $xr $ybar
     via1 $xr $ybar
-    set xmin {}
-    set xmax {}
     for {set i 0} {$i <= $n} {incr i} {
         set xc [expr {$x0 + 0.145 + $i * $pitch}]
-        rect $cont [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
-        if {$i % 2 == 0} {
-            vli $xc $ys [expr {$y0 + $w + 0.02}]
-            mcon $xc $ys
-        } else {
-            vli $xc [expr {$y0 - 0.02}] $yd
-            mcon $xc $yd
-        }
+        rect $cont [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+        set ye [expr {$i % 2 == 0 ? $yss : $yd}]
+        vli $xc [expr {min($ye, $y0 - 0.02)}] [expr {max($ye, $y1 + 0.02)}]
+        mcon $xc $ye
     }
-    foreach {net y} [list $s $ys $d $yd] {
+    foreach {net y first} [list $s $yss 0 $d $yd 1] {
         set xn [dict get $X_BAL $net]
-        set first [expr {$net eq $s ? 0 : 1}]
         set last [expr {$n - ($n - $first) % 2}]
         set xa [expr {min($xn, $x0 + 0.145 + $first * $pitch) - 0.145}]
         set xb [expr {max($xn, $x0 + 0.145 + $last * $pitch) + 0.145}]
         hm1 $y $xa $xb 0.115
         via1 $xn $y
     }
-    return [expr {$yd + 0.115}]
+    return $ys1
 }
 
-# strips of each device of the copies: w, L, finger pitch, layers, s, d, gate
+# strips of each device of the copies: w, L, finger pitch, layers, s, d, gate;
+# then the number of fingers and the most on one strip
 set BAL_STRIPS [list \
     "$W_SW $L_SW 0.79 mvndiff mvnmos mvndiffc vss line vss"  [expr {3 * $BALANCE_COPIES}] 6 \
     "$W_MUL $L_SW 0.79 mvndiff mvnmos mvndiffc vss twin vss" $BALANCE_COPIES 6 \
+    "$W_N $L_LV 0.44 ndiff nmos ndiffc vss twin vss"         $BALANCE_COPIES 11 \
     "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc vss line vss"      $BALANCE_COPIES 11 \
     "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc twin line vdd"     $BALANCE_COPIES 11 \
-    "$W_N $L_LV 0.44 ndiff nmos ndiffc vss twin vss"         $BALANCE_COPIES 11 \
     "$W_P $L_LV 0.44 pdiff pmos pdiffc vss line vdd"         $BALANCE_COPIES 11 \
     "$W_P $L_LV 0.44 pdiff pmos pdiffc twin line vss"        $BALANCE_COPIES 11]
 set X_STRIP 1.15
 for {set c 0} {$c < 5} {incr c} {
     frame [expr {$c * $PX}] 0 0
-    set y [expr {$yG + 0.9}]
-    set ywell {}
+    set ys [expr {$yG + 0.6}]
+    set upper ""
+    set ywell ""
+    set last_pitch ""
     foreach {spec total per} $BAL_STRIPS {
-        if {[lindex $spec 3] eq "pdiff" && $ywell eq ""} {
-            set y [expr {$y + 0.5}]
-            set ywell [expr {$y - 0.9}]
+        lassign $spec w L pitch diff gatetype cont s d g
+        if {$diff eq "pdiff" && $ywell eq ""} {
+            set ys [expr {$ys + 1.2}]
+            set ywell [expr {$ys + 0.2}]
+            set upper ""
+        } elseif {$pitch != $last_pitch && $upper ne ""} {
+            # contacts of another pitch would crowd one strap
+            set upper none
         }
+        set last_pitch $pitch
         for {set done 0} {$done < $total} {incr done $n} {
             set n [expr {min($per, $total - $done)}]
-            set y [expr {[strip $X_STRIP [expr {$y + 0.6}] $spec $n] + 0.2}]
+            # share the strap of the strip below when it carries the same net
+            if {$upper eq $s || $upper eq ""} {
+                set up 1
+            } elseif {$upper eq $d} {
+                set up 0
+            } else {
+                set up 1
+                set ys [expr {$ys + 0.55}]
+            }
+            set ys [strip $X_STRIP $ys $spec $n $up]
+            set upper [expr {$up ? $d : $s}]
         }
     }
-    rect nwell -0.1 $ywell [expr {$PX + 0.1}] [expr {$y + 0.5}]
-    ntap 3.0 [expr {$y + 0.1}]
-    hm1 [expr {$y + 0.1}] [dict get $X_BAL vdd] 3.2 0.115
-    via1 [dict get $X_BAL vdd] [expr {$y + 0.1}]
-    dict for {net x} $X_BAL { vm2 $x [expr {$net eq "line" ? $yR : $yG + 0.5}] [expr {$y + 0.3}] }
-    set Y_BAL_TOP $y
+    rect nwell -0.1 $ywell [expr {$PX + 0.1}] [expr {$ys + 0.9}]
+    ntap 3.0 [expr {$ys + 0.5}]
+    hm1 [expr {$ys + 0.5}] [dict get $X_BAL vdd] 3.2 0.115
+    via1 [dict get $X_BAL vdd] [expr {$ys + 0.5}]
+    dict for {net x} $X_BAL { vm2 $x [expr {$net eq "line" ? $yR : $yG + 0.5}] [expr {$ys + 0.7}] }
+    set Y_BAL_TOP [expr {$ys + 0.4}]
 }
 # the balance rails to the supply straps
 frame 0 0 0
@@ -699,6 +724,6 @@ via1 $X_REF_BL $yr
 via1 [dict get $STRAP vdd] $yr
 
 save mac_array
-gds write mac_array.gds
+gds write ../mac_array.gds
 puts "written build/layout/mac_array.gds"
 quit -noprompt

@@ -31,8 +31,10 @@ REFERENCE_DUMMY_ROW = 8
 # taken from mac_cell.sp with every node at its level during the column share,
 # so the column gain is a ratio of like elements at every corner. The count
 # is the nearest to 16 Cu' Cpc / Cu less the line's own load, found with the
-# share bench; one copy moves the gain by about 0.9 %.
-BALANCE_COPIES = 17
+# column bench on the extracted array, whose plates carry their wiring; one
+# copy moves the gain by about 0.9 %. layout/mac_array.tcl draws the same
+# count.
+BALANCE_COPIES = 29
 CELL_NETLIST = Path(__file__).resolve().parent.parent / "spice" / "mac_cell.sp"
 SHARE_LEVELS = {
     "top": "line", "twin": "twin", "vdd": "vdd", "vss": "vss",
@@ -163,10 +165,29 @@ def netlist():
     return "\n".join(out)
 
 
+def drawn_copies(script):
+    """The balance count that a layout script draws."""
+    found = re.findall(r"^set\s+BALANCE_COPIES\s+(\S+)", Path(script).read_text(), re.M)
+    if len(found) != 1 or not found[0].isdigit():
+        raise SystemExit(f"{script}: no single integer BALANCE_COPIES")
+    return int(found[0])
+
+
+def check_layout(script, copies=BALANCE_COPIES):
+    drawn = drawn_copies(script)
+    if drawn != copies:
+        raise SystemExit(f"{script} draws {drawn} balance copies, the netlist has {copies}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="spice/mac_array.sp")
+    parser.add_argument("--check-layout", metavar="SCRIPT",
+                        help="only check that the layout script draws BALANCE_COPIES")
     args = parser.parse_args(argv)
+    if args.check_layout:
+        check_layout(args.check_layout)
+        return
     text = netlist()
     textout.write(text, args.out)
 

@@ -1,10 +1,12 @@
 * ============================================================================
 * mac_cell.sp   weight bit with unit capacitor and switches
 * ============================================================================
-* Diffusions on the top plate are drawn shared in pairs: XMrow with XMcol,
-* XMdis with XMtwin, XMdisp with XMtwinp. Their areas and perimeters below are
-* those of the kit's device generator for two fingers on one diffusion. The
-* top plate's wiring comes from the extracted array.
+* Areas and perimeters are those of the drawn cell. Diffusions on the top
+* plate are shared in pairs: XMrow with XMcol, XMdis with XMtwin, XMdisp with
+* XMtwinp. XMdis and XMtwin share mid and twin with XMclamp and XMtw18 across
+* 0.415 um, the kit's distance between a low-Vt gate and a regular one, and
+* XMmul and XMtw5 share their vss diffusion. The top plate's wiring comes from
+* the extracted array.
 
 .subckt mac_cell row col grp bp wl bl blb g_row g_col g_grp g_mul vdd vss
 
@@ -25,16 +27,16 @@ XMcol top g_col col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.087 as=0.1
 XMgrp top g_grp grp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; as the row switch
 
 * ------------------------------------------------------------ discharge
-XMdis   top qb    mid  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 ; low Vt, keeps mid on the top plate up to 15/16 vdd
+XMdis   top qb    mid  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.08715 pd=0.71 ps=0.835 ; low Vt, keeps mid on the top plate up to 15/16 vdd
 XMdisp  top q     mid  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; takes over from XMdis above mid-rail
-XMmul   mid g_mul vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; opening charge equal to the row switch's at every corner, gate at vdd_drv
-XMclamp mid q     vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0693 as=0.1218 pd=0.75 ps=1.42 ; holds mid of a weight-1 cell at vss
+XMmul   mid g_mul vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.2407 as=0.12035 pd=2.24 ps=1.12 ; opening charge equal to the row switch's at every corner, gate at vdd_drv
+XMclamp mid q     vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.08715 as=0.1218 pd=0.835 ps=1.42 ; holds mid of a weight-1 cell at vss
 
 * ------------------------------------------------------------ weight-1 twin
-XMtwin  top q     twin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 ; as XMdis, on for weight 1
+XMtwin  top q     twin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.08715 pd=0.71 ps=0.835 ; as XMdis, on for weight 1
 XMtwinp top qb    twin vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; as XMdisp
-XMtw5   twin vss  vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 ; drain of an off mul device
-XMtw18  twin vss  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0693 as=0.1218 pd=0.75 ps=1.42 ; drain of an off clamp
+XMtw5   twin vss  vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.2407 as=0.12035 pd=2.24 ps=1.12 ; drain of an off mul device
+XMtw18  twin vss  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.08715 as=0.1218 pd=0.835 ps=1.42 ; drain of an off clamp
 
 * The mul device is wider than the row switch because the row switch opens
 * between two floating nodes and leaves more of its charge on the top plate

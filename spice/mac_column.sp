@@ -76,7 +76,6 @@ Xph_ry3   raise_y3 iso_b up_y3    vdd vdd_drv vss phase_driver drive=0.25
 Cwire_drv drv vss 60f ; wire estimate, 16 row DACs
 Cwire_clear clear vss 60f ; wire estimate, 16 row DACs
 Cwire_cmp_clk_l cmp_clk_l vss 5f ; wire estimate
-Cwire_g_mul g_mul vss 75f ; wire estimate, 400 um of met2 between neighbours, 0.18 fF/um
 
 * ------------------------------------------------------------ boosted gate lines
 Xbst_rst   rst_in   g_rst   vdd vdd_drv vss booster units=4  ; 7 resets and wire, about 30 fF

@@ -2,6 +2,8 @@
 # test_array_netlist.py   column-line balance taken from the cell netlist
 # ============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from mactools import array_netlist
@@ -43,3 +45,31 @@ def test_unknown_gate_on_the_plate_fails(tmp_path):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(SystemExit):
         balance(tmp_path, CELL.replace("mac_cell", "other_cell"))
+
+
+def test_layout_count_read(tmp_path):
+    script = tmp_path / "a.tcl"
+    script.write_text("set W 1\nset BALANCE_COPIES 23  ;# copies\n")
+    assert array_netlist.drawn_copies(script) == 23
+    array_netlist.check_layout(script, 23)
+
+
+@pytest.mark.parametrize("drawn, netlist", [(22, 23), (24, 23)])
+def test_layout_count_differs(tmp_path, drawn, netlist):
+    script = tmp_path / "a.tcl"
+    script.write_text(f"set BALANCE_COPIES {drawn}\n")
+    with pytest.raises(SystemExit, match=f"draws {drawn}"):
+        array_netlist.check_layout(script, netlist)
+
+
+@pytest.mark.parametrize("text", ["set W 1\n", "set BALANCE_COPIES x\n",
+                                  "set BALANCE_COPIES 3\nset BALANCE_COPIES 3\n"])
+def test_layout_count_missing_fails(tmp_path, text):
+    script = tmp_path / "a.tcl"
+    script.write_text(text)
+    with pytest.raises(SystemExit):
+        array_netlist.drawn_copies(script)
+
+
+def test_committed_layout_draws_the_netlist_count():
+    array_netlist.check_layout(Path(__file__).parent.parent / "layout" / "mac_array.tcl")
