@@ -19,7 +19,7 @@ set MIM_W    3.5     ;# cap_mim_m3_1 unit
 
 # Top-plate copies on each column line; must equal BALANCE_COPIES in
 # mactools/array_netlist.py, which the unit tests check.
-set BALANCE_COPIES 29
+set BALANCE_COPIES 34
 
 # ---------------------------------------------------------------- floorplan
 set PX 6.72             ;# cell pitch along a row
@@ -641,6 +641,9 @@ proc strip {x0 ys0 spec n up} {
         vli $xc [expr {min($ye, $y0 - 0.02)}] [expr {max($ye, $y1 + 0.02)}]
         mcon $xc $ye
     }
+    # substrate tap on the vss strap of an n strip, left of the strip
+    if {$s eq "vss" && $diff eq "mvndiff"} { mvtap [expr {$x0 - 0.65}] $yss }
+    if {$s eq "vss" && $diff eq "ndiff"} { ptap [expr {$x0 - 0.55}] $yss }
     foreach {net y first} [list $s $yss 0 $d $yd 1] {
         set xn [dict get $X_BAL $net]
         set last [expr {$n - ($n - $first) % 2}]
@@ -676,8 +679,10 @@ for {set c 0} {$c < 5} {incr c} {
             set ywell [expr {$ys + 0.2}]
             set upper ""
         } elseif {$pitch != $last_pitch && $upper ne ""} {
-            # contacts of another pitch would crowd one strap
+            # contacts of another pitch would crowd one strap, and a 1.8 V
+            # diffusion keeps its distance from a 5 V one
             set upper none
+            set ys [expr {$ys + 0.3}]
         }
         set last_pitch $pitch
         for {set done 0} {$done < $total} {incr done $n} {

@@ -1,0 +1,19 @@
+=====================================
+Column-line balance set on schematics
+=====================================
+
+The column bench on the first extracted array of this cut read a column
+gain error of +10.2 % at tt with 17 top-plate copies on each column line
+(``signoff sim signoff/mac_column.toml column --corner tt``, extracted
+array), where the schematic read -0.1 %.
+
+Cause: the count was set on schematic cells, whose top plate carries only
+its devices (Cpc of 5.25 fF at tt). Each drawn top plate also carries about
+4.3 fF of wiring, and the twin or mid node about 1 fF, so Cpc roughly doubles,
+and with it the line load 16 Cu' Cpc / Cu that sets the gain to one. The
+drawn column line itself carries 63 to 67 fF against the 10 fF estimate,
+which makes up only part of it.
+
+Fix: the count is set on the extracted array. A copy moved the gain by
+0.58 % at tt (29 copies: +3.3 %). The share bench, which builds the line
+from schematic cells, then reads the line as over-balanced.
