@@ -19,7 +19,7 @@ set MIM_W    3.5     ;# cap_mim_m3_1 unit
 
 # Top-plate copies on each column line; must equal BALANCE_COPIES in
 # mactools/array_netlist.py, which the unit tests check.
-set BALANCE_COPIES 34
+set BALANCE_COPIES 35
 
 # ---------------------------------------------------------------- floorplan
 set PX 6.72             ;# cell pitch along a row
@@ -609,10 +609,10 @@ for {set c 0} {$c < 5} {incr c} {
 proc strip {x0 ys0 spec n up} {
     global X_BAL
     lassign $spec w L pitch diff gatetype cont s d g
-    set lower [expr {$up ? 0.45 : 0.7}]
+    set lower [expr {$up ? 0.4 : 0.62}]
     set y0 [expr {$ys0 + $lower}]
     set y1 [expr {$y0 + $w}]
-    set ys1 [expr {$y1 + ($up ? 0.7 : 0.45)}]
+    set ys1 [expr {$y1 + ($up ? 0.62 : 0.4)}]
     set yd [expr {$up ? $ys1 : $ys0}]
     set yss [expr {$up ? $ys0 : $ys1}]
     set ybar [expr {$up ? $y1 + 0.3 : $y0 - 0.3}]
@@ -643,7 +643,7 @@ proc strip {x0 ys0 spec n up} {
     }
     # substrate tap on the vss strap of an n strip, left of the strip
     if {$s eq "vss" && $diff eq "mvndiff"} { mvtap [expr {$x0 - 0.65}] $yss }
-    if {$s eq "vss" && $diff eq "ndiff"} { ptap [expr {$x0 - 0.55}] $yss }
+    if {$s eq "vss" && $diff eq "ndiff"} { ptap [expr {$x0 - 0.5}] $yss }
     foreach {net y first} [list $s $yss 0 $d $yd 1] {
         set xn [dict get $X_BAL $net]
         set last [expr {$n - ($n - $first) % 2}]
@@ -660,12 +660,12 @@ proc strip {x0 ys0 spec n up} {
 set BAL_STRIPS [list \
     "$W_SW $L_SW 0.79 mvndiff mvnmos mvndiffc vss line vss"  [expr {3 * $BALANCE_COPIES}] 6 \
     "$W_MUL $L_SW 0.79 mvndiff mvnmos mvndiffc vss twin vss" $BALANCE_COPIES 6 \
-    "$W_N $L_LV 0.44 ndiff nmos ndiffc vss twin vss"         $BALANCE_COPIES 11 \
-    "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc vss line vss"      $BALANCE_COPIES 11 \
-    "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc twin line vdd"     $BALANCE_COPIES 11 \
-    "$W_P $L_LV 0.44 pdiff pmos pdiffc vss line vdd"         $BALANCE_COPIES 11 \
-    "$W_P $L_LV 0.44 pdiff pmos pdiffc twin line vss"        $BALANCE_COPIES 11]
-set X_STRIP 1.15
+    "$W_N $L_LV 0.44 ndiff nmos ndiffc vss twin vss"         $BALANCE_COPIES 12 \
+    "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc vss line vss"      $BALANCE_COPIES 12 \
+    "$W_N $L_LV 0.44 ndiff nmoslvt ndiffc twin line vdd"     $BALANCE_COPIES 12 \
+    "$W_P $L_LV 0.44 pdiff pmos pdiffc vss line vdd"         $BALANCE_COPIES 12 \
+    "$W_P $L_LV 0.44 pdiff pmos pdiffc twin line vss"        $BALANCE_COPIES 12]
+set X_STRIP 0.95
 for {set c 0} {$c < 5} {incr c} {
     frame [expr {$c * $PX}] 0 0
     set ys [expr {$yG + 0.6}]

@@ -32,9 +32,9 @@ REFERENCE_DUMMY_ROW = 8
 # so the column gain is a ratio of like elements at every corner. The count
 # is the nearest to 16 Cu' Cpc / Cu less the line's own load, found with the
 # column bench on the extracted array, whose plates carry their wiring; one
-# copy moves the gain by about 0.9 %. layout/mac_array.tcl draws the same
+# copy moves the gain by about 0.6 %. layout/mac_array.tcl draws the same
 # count.
-BALANCE_COPIES = 34
+BALANCE_COPIES = 35
 CELL_NETLIST = Path(__file__).resolve().parent.parent / "spice" / "mac_cell.sp"
 SHARE_LEVELS = {
     "top": "line", "twin": "twin", "vdd": "vdd", "vss": "vss",
