@@ -68,7 +68,7 @@ set YTAB  6.3           ;# bottom-plate vias above the unit
 set YLAND 7.555         ;# top-plate landing, 1.34 um above the unit
 # Gate lines on metal4, one set in the channel of each mirrored pair of rows:
 # g_grp on the channel, g_row over the 5 V band of the row above and g_col
-# over the row below, 1.5 um apart because thick metal4 couples far.
+# over the row below, 1.8 um apart because thick metal4 couples far.
 set CHANNEL {g_grp 0 g_row 1.8 g_col -1.8}
 
 snap internal

@@ -10,7 +10,7 @@ that passed DRC and LVS carried 88 fF of wiring on g_row, 87 fF on g_col and
 Cause: the metal1 lines of the first cut lost most of their load where the
 column tracks crossed them, but metal4 trades that for coupling along the
 line. Magic's sidewall model for metal4 falls only as 1/(d + 0.57 um), so
-three lines in one channel, 1.5 um apart, still couple 15 fF to each other.
+three lines in one channel, 1.8 um apart, still couple 10 to 15 fF to each other.
 The stacks from poly to metal4 cost about 0.3 fF each, 40 to a line, and the
 5 V gates' end caps and runners another 14 fF. Extractions with parts of the
 channel removed gave 35 fF for a line and its strap alone and 55 fF with the
