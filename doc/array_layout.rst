@@ -5,48 +5,63 @@ MAC cell array, layout
 1. Design
 =========
 
-The array ``mac_array`` is drawn by one Magic Tcl script,
-``layout/mac_array.tcl``, with the kit's device generators (the sky130 procs
-of the Magic technology) and no router. ``make layout`` writes
-``build/layout/mac_array.gds``; nothing generated is committed. The script
-draws one cell, places it 16 times in each of five columns (four bit columns
-and the reference column), surrounds the 80 cells with a ring of 46 dummy MIM
-units and adds the column-line resets and balance loads, the X and Y trunks
-with their resets, and the straps of the gate lines. Every device size of the
-cell and of the balance is a variable at the top of the script.
+The array ``mac_array`` and the bit-line periphery ``bitline`` are drawn by
+two Magic Tcl scripts, ``layout/mac_array.tcl`` and ``layout/bitline.tcl``,
+which share the drawing procedures of ``layout/draw.tcl``. The MIM units and
+the 5 V and 1.8 V devices of the array come from the kit's device generators
+(the sky130 procs of the Magic technology). The discharge chain, the strips
+of the balance and every device of the periphery are drawn as rectangles.
+There is no router. ``make layout`` writes ``build/layout/mac_array.gds``
+and ``build/layout/bitline.gds``, and nothing generated is committed.
+
+``mac_array.tcl`` draws one cell and places it 16 times in each of five
+columns (four bit columns and the reference column). It surrounds the 80
+cells with a ring of 46 dummy units and adds the X and Y trunks with their
+resets, the gate lines and their straps, and at the top end of each column
+line its reset and its balance of top-plate copies. ``bitline.tcl`` draws
+one bit column's periphery, which is placed four times below the array.
+Every device size and every count is a variable at the top of its script.
 
 The figures in this document come from the drawn layout as extracted by
-``signoff extract signoff/mac_array.toml mac_array`` (Magic, capacitance
-only), read by ``mactools.extracted``, unless a row says otherwise.
+``signoff extract signoff/mac_array.toml`` (Magic, capacitance only) and
+read by ``mactools.extracted``, unless a table says otherwise. Every
+simulated figure names its bench and corner.
 
 2. Cell and floorplan
 =====================
 
-The cell pitch is 6.72 um along a row and 7.83 um along a column (52.6 um²).
-Odd rows are mirrored, so each pair of rows shares a gate channel on one edge
-and an n-well with its vdd rail on the other. Inside the cell the 5 V
-switches sit in one band above the gate channel, with the column and row
-switches sharing their top-plate diffusion, then the regroup switch and the
-twin's and the discharge stack's 5 V devices. Above them run the top bus and
-the row, pad, word-line and vss2 levels of metal1. The weight bit lies on the
-left above that, the discharge stack and its weight-1 twin on the right, and
-the pull-ups in the shared n-well at the top.
+The cell pitch is 6.72 um along a row and 7.9 um along a column
+(53.1 um²). Even rows are mirrored, so rows 2k and 2k+1 share a gate channel
+on their common edge and rows 2k+1 and 2k+2 share an n-well with its vdd
+rail. The eight gate channels lie on the edges between rows 0 and 1, 2 and
+3, and so on up to rows 14 and 15.
 
-The cap_mim_m3_1 unit (3.5 um by 3.5 um) covers the cell's left 3.9 um. Its
-top plate lands on metal3 above the unit and comes down to the top bus on a
-metal2 riser, because any other metal3 must stay 1.2 um from a bottom plate.
-The bottom plate has a metal3 tab below the unit for its via to the group
-track, because no via2 may sit under the MIM.
+From the gate channel upward the cell holds three bands. The 5 V band holds,
+from left to right, the regroup switch, the twin's 5 V copy of the mul
+device, the mul device, and the column and row switches, which share their
+drain on the top plate. The 1.8 V n band holds the 6T's access and pull-down
+devices on the left, under the X and Y bundle, where only static nodes pass
+beneath X and Y. On the right it holds the discharge chain tw18, twin, dis
+and clamp on one diffusion, whose inner contacts are the twin node, the top
+plate and the mid node. A low-Vt gate keeps 0.415 um from the others. The p
+band at the top holds the 6T's pull-ups and, over the chain's twin and dis
+devices, the PMOS pair twinp and disp, which shares its top-plate diffusion.
+Every shared diffusion of the cell netlist is drawn as such, and the
+netlist's ad, as, pd and ps are the drawn values.
 
-The mul device and its copy in the twin stand on the same bottom edge as the
-switches and grow upward into room left below the discharge stack. Both were
-drawn at 2.0 um once, and DRC and LVS passed unchanged.
+The cap_mim_m3_1 unit (3.5 um by 3.5 um) covers the cell's left part. The
+generator's plate contact is replaced by one contact of 0.4 um by 0.6 um near
+the plate's upper edge, because the generator's square contact would put
+metal4 0.8 um from the gate lines. The top plate lands on metal3 1.34 um
+above the unit, as the kit requires of any other metal3, and reaches the
+cell's top bus through a riser. The bottom plate has its vias on a metal3
+tab above the unit, because no via2 may lie under the MIM.
 
 3. Group and reference placement
 ================================
 
 The rows of each SAR group are those of ``mactools/array_netlist.py``,
-mirrored about the edge between rows 7 and 8. Group k of X is the cells of
+symmetric about the edge between rows 7 and 8. Group k of X is the cells of
 bit column k in the group's rows, and group k of Y is the reference cells in
 the same rows. The rows are listed below.
 
@@ -81,15 +96,68 @@ the same rows. The rows are listed below.
 
 From left to right the columns are bit columns 0 and 3, the reference column,
 and bit columns 1 and 2. With 1, 8, 2 and 4 units at positions 0, 1, 3 and 4,
-the units of X centre on the reference column in x, and the mirrored rows
+the units of X centre on the reference column in x, and the symmetric rows
 centre both sides in y, so a linear gradient in either direction shifts X and
 Y alike.
 
-4. Lines and layers
+4. Gate lines
+=============
+
+The boosted lines g_row, g_col and g_grp run on metal4 along the eight gate
+channels, one set to a channel, with g_grp on the channel edge and g_row and
+g_col 1.8 um above and below it. The gates of the two rows of a channel meet
+on poly in the channel. g_grp climbs from its own gate on a straight stack,
+and g_row and g_col climb through one metal2 window at the pair's shared
+drain, then jog on metal3 to 0.9 um and on metal4 to their line. Each line
+is strapped once, g_row on metal3 and g_col on metal4 left of the array and
+g_grp on metal4 right of it. g_mul runs on metal1 along each row to a metal2
+strap on the right.
+
+The wiring and total load of each gate line are listed below. Wiring is the
+extracted capacitance of the net, coupling included. The gate load is the
+charge that 80 switches (nfet_g5v0d10v5, 0.6/0.5) draw over the boosted swing
+of 0 V to 3.42 V, with source and drain at 0.9 V, divided by the swing
+(ngspice, tt, schematic devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Line
+     - Wiring (fF)
+     - Gates (fF)
+     - Total (fF)
+     - Largest parts of the wiring
+   * - g_row
+     - 88.2
+     - 65.3
+     - 153.5
+     - 38.1 fF to vss, 15.5 to g_grp, 10.1 to g_col
+   * - g_col
+     - 87.1
+     - 65.3
+     - 152.4
+     - 36.9 fF to vss, 15.2 to g_grp, 10.1 to g_row
+   * - g_grp
+     - 74.3
+     - 65.3
+     - 139.6
+     - 30.2 fF to vss, 15.5 to g_row, 15.2 to g_col
+   * - g_mul
+     - 189.3
+     - not boosted
+     -
+     - 58.8 fF to vss, 51.2 to the row lines, 49.1 to the word lines
+
+The first cut carried 110, 116 and 118 fF of wiring on g_row, g_col and
+g_grp, on metal1. The lines are above their target of 60 fF of wiring each,
+for the reasons given in section 12.
+
+5. Lines and layers
 ===================
 
-Every line runs straight along its row or column. The layers are listed
-below with the place where each port is labelled in the top cell.
+Every other line runs straight along its row or column. The layers are
+listed below with the place where each port is labelled in the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -100,22 +168,25 @@ below with the place where each port is labelled in the top cell.
      - Port label
    * - row0 to row15, wl0 to wl15
      - metal1 along each row
-     - left end of the track
-   * - g_row, g_col, g_grp, g_mul
-     - metal1 in the 9 channels between mirrored rows, 1 um apart; metal2
-       straps inside the ring's left column
+     - left end
+   * - g_row, g_col, g_grp
+     - metal4 along the gate channels, straps as in section 4
+     - lower end of the strap
+   * - g_mul
+     - metal1 along each row, metal2 strap right of the array
      - lower end of the strap
    * - g_rst
-     - metal1 over the column-line resets, metal2 strap on the right
+     - metal1 across the column-line resets, metal2 strap left of the array
      - strap
    * - col0 to col3, colr
-     - metal2 along each column, metal3 spine up to the reset and balance
+     - metal2 along each column, on to the reset and balance above the
+       array
      - none (inner nets)
    * - bl0 to bl3, blb0 to blb3
      - metal2 along each bit column
      - lower end
    * - bpx0 to bpx3
-     - metal2 under the plates of bit column k
+     - metal2 along bit column k
      - lower end
    * - bpy0 to bpy3, rref
      - metal2 in the reference column
@@ -128,44 +199,167 @@ below with the place where each port is labelled in the top cell.
      - metal2 between X and Y in every column, metal3 trunks at both ends
      - left end of the upper trunk
    * - vdd, vss
-     - metal1 rails along the rows, metal2 straps left of the ring
+     - metal1 rails along the rows, metal2 straps right of the array
      - lower end of the strap
 
-The reference cells differ from the signal cells only in their vias: the row
-switch goes to rref, the word line and bl to vdd, blb and the mul gate to vss.
-Their bl track carries vdd, tied to every vdd rail.
+The metal2 tracks of a column lie 0.36 um apart, so that a via2 on one
+clears the next. The reference cells differ from the signal cells only in
+their vias: the row switch goes to rref, the word line and bl to vdd, blb and
+the mul gate to vss. Their bl track carries vdd and is tied to the vdd strap
+below the array.
 
-5. Dummy ring and X, Y balance
+6. Dummy ring and X, Y balance
 ==============================
 
 The 46 dummy units of the ring have both plates on vss, so LVS drops them as
-shorted capacitors; the match in section 8 is with the ring in place. X and Y
-are mirror images about the array centre, each with a stub in every column,
-a trunk of the same length and the same crossings, and a reset device at the
-same place on its trunk. In every column X and Y lie on either side of vref,
-0.2 um from it, each with a vss shield 0.4 um outside it, because X and Y
-float from their reset in cycle 0 to the regroup in cycle 5 while the column
-lines near them move with the signal. The ring carries a vss track where a neighbouring column's shield
-would be, so that col0 has the same neighbours as the other column lines.
+shorted capacitors. The side columns of the ring stand 2.5 um and 2.8 um
+further out, to make room for the straps. X and Y are mirror images about the
+array centre, each with a stub in every column, a trunk of the same length
+and the same crossings, and a reset device at the same place on its trunk.
+In every column X and Y lie on either side of vref, 0.2 um from it, each with
+a vss shield 0.3 um outside it (edge to edge), because X and Y float from
+their reset to the regroup while the column lines near them move with the
+signal.
 
-The end of each cell's top bus lies under X and not under Y. To make up for
-it, Y's stubs and shields run on 4.6 um below the array (``Y_TRIM`` in the
-script), which brings C_Y within 0.15 % of C_X.
+Y's stubs stop 1.8 um short of the top of the ring (``Y_TRIM`` in the
+script), which makes up for the cells' top-plate wiring that passes under X
+and not under Y. C_X and C_Y then differ by 0.03 % (section 10).
 
-6. Area
+7. Column-line balance
+======================
+
+Each column line ends above the X trunk in its reset and its balance. The
+balance is the top plate of a weight-1 cell without its unit, drawn
+``BALANCE_COPIES`` times over as real devices, with every gate tied to its
+static level and the copies' twin node shared. Each device of the copy is a
+finger of a strip of its own kind, and the strips are stacked up the column
+within its pitch, sharing their straps where the nets agree. The strips of
+one column line are listed below for 35 copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Devices of the copies
+     - Fingers
+     - Fingers a strip
+     - Strips
+   * - row, column and regroup switches (5 V, 0.6/0.5)
+     - 105
+     - 6
+     - 18
+   * - twin's copy of the mul device (5 V, 0.83/0.5)
+     - 35
+     - 6
+     - 6
+   * - tw18, dis and twin (1.8 V, 0.42/0.15)
+     - 3 x 35
+     - 12
+     - 9
+   * - disp, twinp (PMOS, 0.42/0.15)
+     - 2 x 35
+     - 12
+     - 6
+
+The count is one variable of the script and must equal ``BALANCE_COPIES`` of
+``mactools/array_netlist.py``. ``make layout`` runs
+``python3 -m mactools.array_netlist --check-layout layout/mac_array.tcl``
+first and stops if they differ, and ``tests/test_array_netlist.py`` checks
+the same.
+
+The count is set on the extracted array with the column bench, because each
+drawn top plate carries about 4.3 fF of wiring that the schematic cell does
+not. One copy moves the column gain by about 0.6 % at tt. The gain error
+with 34, 35 and 36 copies is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Copies
+     - Gain error at tt
+     - Run
+   * - 34
+     - +0.77 %
+     - ``column``, tt, extracted array
+   * - 35
+     - +0.14 %
+     - ``column``, tt, extracted array
+   * - 36
+     - about -0.5 %
+     - from the slope, not simulated
+
+8. Bit-line periphery
+=====================
+
+The cell ``bitline`` holds the 23 devices of spice/bitline.sp on the logic
+rules in 6.8 um by 10.6 um. Its lower band holds the inverters of we and
+wdata, the NOR of we and re, the precharge driver and the sense inverter,
+and its upper band the precharge and equalizer PMOS and the two write
+drivers, with a vdd rail shared by both p rows. The devices whose diffusions
+are shared (the NOR's stacked PMOS and the driver stacks) carry the drawn
+ad, as, pd and ps in the netlist. bl and blb end on metal2 at the top edge at
+the x of the array's tracks (-0.845 um and 2.635 um from the cell origin), so
+the cell is placed below a bit column with its origin on the column's and
+the tracks run straight into it. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Place
+   * - bl, blb
+     - metal2
+     - top edge, x = -0.845 um and 2.635 um
+   * - wdata, we, re, rdata
+     - metal2
+     - bottom edge, x = 0.25, 1.32, 2.32 and 4.67 um
+   * - vdd
+     - metal1
+     - left end of the middle rail
+   * - vss
+     - metal1
+     - right end of the lower rail
+
+Four instances are placed as the memory bench uses them, one below each bit
+column (positions 0, 1, 3 and 4, for bit columns 0, 3, 1 and 2). The cells
+of bit columns 0 and 3 abut at the 6.72 um column pitch, their n-wells merged.
+Magic's DRC reads no error on that placement.
+
+9. Area
 =======
 
-The array measures 48.64 um by 173.74 um, 8450.7 um² (``mac_array.area_um2``,
-``signoff run signoff/mac_array.toml``). Of that, the 7 by 18 units of the
-array and its ring take 47.0 um by 140.9 um. The X trunk, the column-line
-resets and the balance loads add 27.2 um above it, and the Y trunk, Y's trim
-and the port ends 5.6 um below.
+The area of the drawn blocks is listed below (``signoff run
+signoff/mac_array.toml``).
 
-7. Extracted capacitance
-========================
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um²)
+   * - mac_array
+     - 52.34
+     - 217.34
+     - 11375.6
+   * - bitline, one instance
+     - 6.8
+     - 10.6
+     - 72.1
+
+Of the array's height, the units and their ring take 142.2 um. The X trunk,
+the column-line resets and the balance add 70.9 um above it, about 66 um of
+which is the balance, and the Y trunk and the port ends 4.25 um below.
+
+10. Extracted capacitance
+=========================
 
 The wiring capacitance of each line is listed below. It is the sum of every
-extracted capacitor on the net, coupling included; device junctions and gates
+extracted capacitor on the net, coupling included. Device junctions and gates
 are in the device models and not in these figures.
 
 .. list-table::
@@ -176,53 +370,35 @@ are in the device models and not in these figures.
      - Wiring (fF)
      - Note
    * - xs (C_X)
-     - 177.6
-     - 75.6 fF of it to vref, 64.6 fF to vss
+     - 171.8
+     - 76.3 fF of it to vref, 72.3 fF to vss
    * - ys (C_Y)
-     - 177.4
-     - C_X is 0.15 % above C_Y
-   * - col1, col2, col3, colr
-     - 53.3 to 53.4
-     - 15.4 fF of it to the bit line, or to vdd in the reference column
-   * - col0
-     - 51.8
-     - at the array's edge
-   * - g_row
-     - 109.8
-     -
-   * - g_col
-     - 116.3
-     -
-   * - g_grp
-     - 117.9
-     -
-   * - g_mul
-     - 109.0
+     - 171.8
+     - C_X is 0.03 % below C_Y
+   * - col0 to col3, colr
+     - 69.8 to 70.8
+     - 14.5 fF of it to the bit line, or to vdd in the reference column
+   * - g_row, g_col, g_grp, g_mul
+     - see section 4
      -
    * - g_rst
-     - 32.1
-     -
+     - 30.2
+     - 27.0 fF of it to vss
    * - rref
-     - 43.9
-     - 30.2 fF of it to bpy0 and bpy1
+     - 39.1
+     - 15.1 fF of it to colr, 9.5 fF to bpy0 to bpy3
    * - row0 to row15
-     - 11.0 each
-     -
+     - 9.1 each
+     - 3.2 fF of it to g_mul
+   * - wl0 to wl15
+     - 10.6 each
+     - 3.1 fF of it to g_mul
 
-The schematic carried estimates of 30 fF on X and Y, 10 fF on each column
-line, 20 fF on each gate line and 5 fF on each row line. The gate lines are
-five to six times their estimate. The boosters of g_row, g_col and g_grp
-were sized for lines of 150 fF with that estimate, so each now drives about
-90 to 98 fF more. At 17 fJ per fF of boosted line and frame (the slope
-between the booster's energy at 120 fF and at 150 fF in the drivers
-document, section 2.5), the three lines add about 4.9 pJ per result. That is an estimate, not a
-simulation; the simulated figure is in section 8.
+11. Results
+===========
 
-8. Results
-==========
-
-The sign-off figures of the drawn array are listed below, all from
-``signoff run signoff/mac_array.toml`` on the extracted array.
+The sign-off figures of the drawn blocks are listed below, all from one
+``signoff run signoff/mac_array.toml`` on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -231,51 +407,69 @@ The sign-off figures of the drawn array are listed below, all from
    * - Figure
      - Result
    * - DRC, KLayout deck and Magic full rules
-     - no violation
-   * - LVS against spice/mac_array.sp and spice/mac_cell.sp
-     - 1307 devices and 59 ports match
+     - no violation in mac_array and bitline
+   * - LVS of mac_array against spice/mac_array.sp and spice/mac_cell.sp
+     - 1492 devices and 59 ports match
+   * - LVS of bitline against spice/bitline.sp
+     - 23 devices and 8 ports match
    * - planted fault, row 11 typed as 10 in the group table
      - caught by lvs
-   * - memory.bit_errors (array_memory_pattern)
+   * - memory.bit_errors (array_memory_pattern), drawn array and drawn
+       bit-line periphery
      - 0 at tt, ss_cold, ff_hot, sf and fs
-   * - wiring capacitance of the whole array (mac_array.wiring_fF)
-     - 2497 fF
+   * - wiring capacitance (mac_array.wiring_fF, bitline.wiring_fF)
+     - 2753 fF and 18 fF
+   * - area (mac_array.area_um2, bitline.area_um2)
+     - 11376 um² and 72.1 um²
 
-The memory row runs on the extracted array with the schematic of the bench's
-bit-line periphery, which is not drawn. Sign-off therefore counts the row as
-met on the schematic only, and it stands in signoff/pending with its figure.
-
-The column benches were run once at tt on the extracted array, outside
-sign-off, with ``build/extracted/mac_array.spice`` in the place of the
-schematic array (the deck composed by ``mactools.ngrun``, see section 9).
-Their figures are listed below.
+The column's own configuration, signoff/mac_column.toml, gives mac_array its
+layout, so every column-level bench (mac, column, hold, wake, standby,
+memory, peak) simulates the extracted array, and the cell-level benches keep
+the schematic cell. The column bench on the extracted array with 35 copies
+read the figures below (``signoff sim signoff/mac_column.toml column
+--samples 0``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - Extracted array
-     - Bench
-   * - worst code error, seed-7 vectors
-     - 1 LSB
-     - ``mac``, tt
-   * - energy per result
-     - 28.9 pJ
-     - ``mac``, tt
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
    * - column gain error
-     - -2.61 %
-     - ``column``, tt
-   * - offset at the middle threshold
-     - +0.72 LSB
-     - ``column``, tt
-   * - LSB on the X side and on the Y side
-     - 35.7 mV and 37.4 mV
-     - ``column``, tt
+     - +0.14 %
+     - -1.68 %
+     - +1.52 %
+     - within 1 %
+   * - offset
+     - -0.43 LSB
+     - -0.51 LSB
+     - -0.48 LSB
+     - within 0.1 LSB
+   * - step difference
+     - 0.12 %
+     - 0.18 %
+     - 0.35 %
+     - within 0.6 %
+   * - LSB at S = 0
+     - 34.2 mV
+     - 32.8 mV
+     - 34.9 mV
+     -
 
-The codes of the mac run are listed below beside the ideal code D. Each
-1-LSB error lies on a sum within 0.5 LSB below a threshold (S = 1023, 837
-and 884).
+The share bench (``signoff sim signoff/mac_column.toml share --corner tt``),
+which builds the column line from 16 schematic cells and the balance, reads
+a line gain error of -9.37 % with 35 copies, because its plates carry none
+of the drawn wiring that the count makes up for.
+
+The mac bench on the extracted array (``make extract``, which runs
+``benches/mac.sp`` at tt with ``build/extracted/mac_array.spice`` in place of
+the schematic array, seed-7 vectors) read a worst code error of 1 LSB and
+26.88 pJ per result against 25 pJ (113.8 pC from vdd and 11.3 pC from vref
+over 8 frames). The codes are listed below beside the ideal code D. Every
+error is one code low, in line with the offset of -0.43 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -289,28 +483,28 @@ and 884).
    * - 0
      - 0
      - 1
-     - 1
      - 0
+     - -1
    * - 1
      - 3600
      - 29
-     - 29
-     - 0
+     - 28
+     - -1
    * - 2
      - 932
      - 8
-     - 8
-     - 0
+     - 7
+     - -1
    * - 3
      - 1023
      - 8
-     - 9
-     - 1
+     - 8
+     - 0
    * - 4
      - 837
      - 7
-     - 8
-     - 1
+     - 6
+     - -1
    * - 5
      - 916
      - 8
@@ -319,36 +513,39 @@ and 884).
    * - 6
      - 918
      - 8
-     - 8
-     - 0
+     - 7
+     - -1
    * - 7
      - 884
      - 7
-     - 8
-     - 1
+     - 7
+     - 0
 
-9. Open items
-=============
+12. Open items
+==============
 
-The energy per result is 28.9 pJ at tt on the extracted array, against the
-specification's 25 pJ (24.4 pJ on the schematic). The gate lines carry five
-to six times their wire estimate, and the boosters of g_row, g_col and g_grp,
-sized for 150 fF lines, now drive about 240 fF each. Shorter lines need a
-narrower cell; a mul gate driven at vdd would take g_mul off the boosters.
+The energy per result is 26.88 pJ at tt on the extracted array (section 11)
+against 25 pJ. The boosted gate lines carry 88.2, 87.1 and 74.3 fF of
+wiring against a target of 60 fF each. At about 17 fJ per fF of boosted line
+and frame, bringing all three to 60 fF would save about 1.2 pJ, which alone
+would not reach the limit. In one channel the three lines couple 10 to 15 fF
+to each other, the 40 stacks from poly to metal4 on each line add about
+0.3 fF each, and the poly of the 5 V gates another 14 fF. Moving the outer
+lines 0.3 um nearer or farther changed a line by under 2 fF. Shorter
+channels need a narrower cell, and the rest of the saving has to come from
+the drivers.
 
-The column gain error of -2.61 % and offset of +0.72 LSB at tt (-0.45 % and
-+0.17 LSB on the schematic) come with column lines of 51.8 fF to 53.4 fF of
-wiring, where the balance load was set for a 10 fF estimate. col0 carries
-1.5 fF less wiring than the other column lines.
+The offset is -0.43 LSB at tt, -0.51 LSB at ss_cold and -0.48 LSB at ff_hot
+(``column``, extracted array) against 0.1 LSB, where the schematic read
++0.18 LSB at tt. It is the same at both ends of the range, so it is an
+offset and not a gain. C_X and C_Y agree within 0.03 %, and the couplings of
+X and of Y to the gate lines differ by under 0.25 fF. The cause is not
+found.
 
-``make extract`` stops before its mac run. ``mactools.ngrun`` adds every
-block in spice/ that a deck does not include, and a deck whose include of
-spice/mac_array.sp is swapped no longer includes it, so the schematic array
-comes first and ngspice keeps that definition ("redefinition of .subckt
-mac_array, ignored"). The target checks the composed deck for this and says
-so. The mac and column runs of section 8 used the composed deck with that
-one line removed.
+The column gain error is -1.68 % at ss_cold and +1.52 % at ff_hot against
+1 %. The schematic spreads alike (-2.03 % and +1.27 %), because the row stage
+sets the spread, so the balance count can only centre it at tt.
 
-The column's own configuration still simulates the schematic array. Its code
-error and energy rows judge the extracted array once the array's layout key
-is set there.
+The share bench reads the column line's gain error as -9.37 % at tt, because
+it builds the line from schematic cells. It will agree with the column bench
+only once it takes the drawn plate's wiring into account.

@@ -11,9 +11,12 @@ Cause: the count was set on schematic cells, whose top plate carries only
 its devices (Cpc of 5.25 fF at tt). Each drawn top plate also carries about
 4.3 fF of wiring, and the twin or mid node about 1 fF, so Cpc roughly doubles,
 and with it the line load 16 Cu' Cpc / Cu that sets the gain to one. The
-drawn column line itself carries 63 to 67 fF against the 10 fF estimate,
+drawn column line itself carries about 70 fF against the 10 fF estimate,
 which makes up only part of it.
 
-Fix: the count is set on the extracted array. A copy moved the gain by
-0.58 % at tt (29 copies: +3.3 %). The share bench, which builds the line
-from schematic cells, then reads the line as over-balanced.
+Fix: the count is set on the extracted array. A copy moves the gain by about
+0.6 % at tt. With the strips of copies first drawn loosely, 29 copies read
++3.3 % and 35 read -0.36 %; once the strips were compacted, 34 read +0.77 %
+and 35 read +0.14 %, so the count is 35. The share bench, which builds the
+line from schematic cells, then reads the line as over-balanced (-9.4 % at
+tt).
