@@ -20,7 +20,11 @@ FRAME = 16 * CYCLE
 FIRST_FRAME = 170.0
 EDGE = 0.1
 SOURCE_OHM = 1000
-WRITE_START_CYCLE = 11          # rows are written in cycles 11..15 and 0..2 before their frame
+SLOT = CYCLE / 2
+# The last row's slot ends 1 ns before the row switches open at the falling
+# edge of cycle 2, so no bit line moves while a top plate floats, and the
+# first slot starts after the last decision of the frame before.
+WRITE_END = 2.4 * CYCLE
 ROWS = vector_file.ROWS
 BITS = 4
 
@@ -35,8 +39,8 @@ def readout_time(index):
 
 def write_slot(index, row):
     """Start of the 5 ns slot in which row `row` of frame `index` is written."""
-    window = frame_start(index) - (16 - WRITE_START_CYCLE) * CYCLE
-    return window + row * CYCLE / 2
+    window = frame_start(index) + WRITE_END - ROWS * SLOT
+    return window + row * SLOT
 
 
 class Pwl:

@@ -34,9 +34,16 @@ def test_bits_of_inputs_and_weights():
     assert levels_at(lines, "wl14", slot + 2) == 0
 
 
-def test_writes_end_before_the_discharge():
-    last = stimulus.write_slot(0, 15) + stimulus.CYCLE / 2
-    assert last <= stimulus.frame_start(0) + 3 * stimulus.CYCLE
+def test_writes_fall_between_the_last_decision_and_the_row_opening():
+    for index in (0, 1):
+        start = stimulus.frame_start(index)
+        first = stimulus.write_slot(index, 0)
+        last = stimulus.write_slot(index, 15) + stimulus.SLOT
+        assert first >= start - 6 * stimulus.CYCLE + 3
+        assert last <= start + 2.5 * stimulus.CYCLE - 0.9
+    lines = stimulus.deck_lines([((1,) * 16, (15,) * 16)], "case")
+    start = stimulus.frame_start(0)
+    assert levels_at(lines, "we", start + 2.5 * stimulus.CYCLE - 0.8) == 0
 
 
 def test_readout_after_done_of_its_own_frame():
