@@ -51,7 +51,19 @@ Rx3 x3_s x3 1k
 
 * ------------------------------------------------------------ one row
 Xdac x0 x1 x2 x3 drv clear g_short row vdd_drv 0 row_dac
-Cwire_row row 0 5f ; wire estimate, as in the array
+* Wiring of the drawn row line and of each cell's top plate and twin node,
+* from the extracted array (signoff extract, mactools.extracted: row5
+* 9.13 fF, xr5c1_top 4.35 fF, xr5c1_twin 1.10 fF).
+.param row_wire=9.13f top_wire=4.35f twin_wire=1.10f
+Cwire_row row 0 {row_wire}
+Cwire_top0 xc0.top 0 {top_wire}
+Cwire_top1 xc1.top 0 {top_wire}
+Cwire_top2 xc2.top 0 {top_wire}
+Cwire_top3 xc3.top 0 {top_wire}
+Cwire_twin0 xc0.twin 0 {twin_wire}
+Cwire_twin1 xc1.twin 0 {twin_wire}
+Cwire_twin2 xc2.twin 0 {twin_wire}
+Cwire_twin3 xc3.twin 0 {twin_wire}
 * Weight 15: every bit of the row is 1, held by its word line and bit lines.
 Xc0 row col0 vref 0 vdd vdd 0 g_row 0 0 0 vdd 0 mac_cell
 Xc1 row col1 vref 0 vdd vdd 0 g_row 0 0 0 vdd 0 mac_cell

@@ -79,9 +79,14 @@ XMj8_h n8 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54.6 l=0.5 ad=27.3 as=27.3 
 XMj8_l n8 vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; 8 qb drains
 XMj0_h n0 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 ad=3.15 as=3.15 pd=13.6 ps=13.6 ; 1 x 6.9 um less the short switch
 XMj0_p n0 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; a 1-unit driver's drains, which the others have
-Cwire_n1 n1 vss 2.25f ; wire estimate, 1 unit
-Cwire_n2 n2 vss 4.5f ; wire estimate, 2 units
-Cwire_n8 n8 vss 18f ; wire estimate, 8 units
-Cwire_n0 n0 vss 2.25f ; wire estimate, 1 unit
+* The drawn array gives each cell 4.35 fF of top-plate wiring, 1.1 fF on its
+* twin or mid node and a quarter of a 9.1 fF row line, all of which group 4
+* carries. A unit's wire load of 7.35 fF (2.25 fF of its own wire and 5.1 fF
+* for that wiring) was set with the row_step bench, worst 0.084 of a row step
+* over the five corners (ss_cold).
+Cwire_n1 n1 vss 7.35f ; wire estimate and drawn cell wiring, 1 unit
+Cwire_n2 n2 vss 14.7f ; wire estimate and drawn cell wiring, 2 units
+Cwire_n8 n8 vss 58.8f ; wire estimate and drawn cell wiring, 8 units
+Cwire_n0 n0 vss 7.35f ; wire estimate and drawn cell wiring, 1 unit
 
 .ends row_dac
