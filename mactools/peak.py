@@ -7,9 +7,14 @@ The peak bench writes every node of the column to a binary raw file. This
 script flattens the column's netlist, finds each kit device and its terminal
 nodes, and prints peak.overstress_count and peak.worst_margin_v. The log names
 the worst device and counts the devices over their rating by type.
+
+It also prints peak.signal_forward_bias_v, the largest forward bias of any
+junction on a signal node (the cell top plates, X and Y) from the start of
+the first frame, with the excursions of those nodes past the rails.
 """
 
 import argparse
+import fnmatch
 import os
 import re
 import sys
@@ -27,7 +32,8 @@ GROUND = {"0", "gnd"}
 # SKY130 PDK documentation, Device Details, one section for each device type.
 # gate is the V_GS range, also applied to gate-drain and gate-body; drain is
 # the V_DS range; junction is the reverse end of the V_BS range, applied to
-# both junctions. A MIM capacitor has one figure across its plates.
+# both junctions. A MIM capacitor has one figure across its plates, a poly
+# resistor one between its ends.
 
 
 @dataclass(frozen=True)
@@ -37,6 +43,7 @@ class Rating:
     drain: float = 0.0
     junction: float = 0.0
     plates: float = 0.0
+    ends: float = 0.0
 
 
 RATINGS = {
@@ -50,6 +57,7 @@ RATINGS = {
     "nfet_05v0_nvt":  Rating("5.0V native NMOS FET", gate=5.5, drain=5.5, junction=5.5),
     "nfet_03v3_nvt":  Rating("3.0V native NMOS FET", gate=3.3, drain=3.3, junction=3.3),
     "cap_mim_m3_1":   Rating("MiM Capacitor", plates=5.0),
+    "res_high_po":    Rating("P+ poly precision resistors", ends=5.0),
 }
 QUANTITIES = ("vgs", "vgd", "vds", "vgb", "junction")
 LIMIT_OF = {"vgs": "gate", "vgd": "gate", "vds": "drain", "vgb": "gate", "junction": "junction"}
@@ -156,7 +164,7 @@ def flatten(subckts, top, instance):
 # ---------------------------------------------------------------- raw file ---
 
 def read_raw(path):
-    """Node voltages of an ngspice binary raw file, keyed by node name."""
+    """Node voltages of an ngspice binary raw file, keyed by node name, and its time."""
     data = Path(path).read_bytes()
     marker = b"Binary:\n"
     if marker not in data:
@@ -182,6 +190,8 @@ def read_raw(path):
     if len(data) - start < size:
         raise PeakError(f"{path}: {points} points announced, fewer stored")
     values = np.frombuffer(data[start:start + size], dtype="<f8").reshape(points, count)
+    if names[0] != "time":
+        raise PeakError(f"{path}: the first variable is {names[0]}, not time")
     voltages = {}
     for column, name in enumerate(names):
         match = re.fullmatch(r"v\((.+)\)", name)
@@ -191,7 +201,7 @@ def read_raw(path):
             voltages[name] = values[:, column]
     if not np.all(np.isfinite(values)):
         raise PeakError(f"{path}: values that are not numbers")
-    return voltages, points
+    return voltages, points, values[:, 0]
 
 
 # ------------------------------------------------------------------- peaks ---
@@ -213,6 +223,10 @@ def device_peaks(device, voltages, points):
         if len(wave) != 2:
             raise PeakError(f"{device.path}: a capacitor has two terminals, not {len(wave)}")
         return {"plates": float(np.max(np.abs(wave[0] - wave[1])))}
+    if device.model.startswith("res_"):
+        if len(wave) != 3:
+            raise PeakError(f"{device.path}: a resistor has three terminals, not {len(wave)}")
+        return {"ends": float(np.max(np.abs(wave[0] - wave[1])))}
     if len(wave) != 4:
         raise PeakError(f"{device.path}: a MOSFET has four terminals, not {len(wave)}")
     drain, gate, source, body = wave
@@ -231,6 +245,8 @@ def margins(device, peaks):
     rating = RATINGS[device.model]
     if "plates" in peaks:
         return {"plates": rating.plates - peaks["plates"]}
+    if "ends" in peaks:
+        return {"ends": rating.ends - peaks["ends"]}
     return {quantity: getattr(rating, LIMIT_OF[quantity]) - peaks[quantity] for quantity in QUANTITIES}
 
 
@@ -275,11 +291,68 @@ def summary(rows, over, worst, supply):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------- signal nodes ---
+# A p+ diffusion conducts when it rises above its n-well, an n+ diffusion when
+# it falls below its p-body. Only drains and sources count: a gate on a signal
+# node has no junction.
+
+SIGNAL_NODES = ("xcolumn.xarray.*.top", "xcolumn.xs", "xcolumn.ys")
+
+
+def frame_start(voltages, time, node, supply):
+    """Time at which node first reaches half the supply."""
+    if node not in voltages:
+        raise PeakError(f"frame node {node} is not in the raw file")
+    high = np.nonzero(voltages[node] >= supply / 2)[0]
+    if high.size == 0:
+        raise PeakError(f"frame node {node} never reaches half the supply")
+    return time[high[0]]
+
+
+def signal_nodes(voltages, patterns):
+    nodes = []
+    for pattern in patterns:
+        found = sorted(name for name in voltages if fnmatch.fnmatchcase(name, pattern.lower()))
+        if not found:
+            raise PeakError(f"no node of the raw file matches the signal pattern {pattern}")
+        nodes += [name for name in found if name not in nodes]
+    return nodes
+
+
+def forward_bias(devices, voltages, points, nodes, window):
+    """Largest forward bias over the window of a junction on any of the nodes."""
+    worst = None
+    for device in devices:
+        if not device.model.startswith(("nfet", "pfet")):
+            continue
+        drain, _, source, body = device.terminals
+        sign = 1.0 if device.model.startswith("pfet") else -1.0
+        for node in {drain, source} & set(nodes):
+            bias = sign * (voltage(voltages, node, points, device) - voltage(voltages, body, points, device))
+            value = float(np.max(bias[window]))
+            if worst is None or value > worst[0]:
+                worst = (value, node, device)
+    if worst is None:
+        raise PeakError("no junction sits on a signal node")
+    return worst
+
+
+def excursions(voltages, nodes, window, supply):
+    """Largest rise of a node above the supply and fall below ground, with the nodes."""
+    above = max((float(np.max(voltages[node][window])) - supply, node) for node in nodes)
+    below = max((-float(np.min(voltages[node][window])), node) for node in nodes)
+    return above, below
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/peak.raw, else peak.raw)")
     parser.add_argument("--instance", default="xcolumn", help="top-level instance to judge")
     parser.add_argument("--supply", default="vdd", help="node of the supply")
+    parser.add_argument("--signal", action="append", metavar="PATTERN",
+                        help="signal node or glob pattern (default: the column's top plates, X and Y)")
+    parser.add_argument("--frame-node", default="drv_ph",
+                        help="node whose first rise to half the supply starts the first frame")
     parser.add_argument("netlist", nargs="*", help="SPICE files (default spice/*.sp and the column bench)")
     args = parser.parse_args(argv)
     raw = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "peak.raw"
@@ -288,15 +361,23 @@ def main(argv=None):
     try:
         subckts, top = parse_netlist(files)
         devices = flatten(subckts, top, args.instance.lower())
-        voltages, points = read_raw(raw)
+        voltages, points, time = read_raw(raw)
         if args.supply not in voltages:
             raise PeakError(f"supply node {args.supply} is not in the raw file")
         supply = float(np.max(voltages[args.supply]))
         rows, over, worst = judge(devices, voltages, points)
+        start = frame_start(voltages, time, args.frame_node.lower(), supply)
+        window = time >= start
+        nodes = signal_nodes(voltages, args.signal or SIGNAL_NODES)
+        bias = forward_bias(devices, voltages, points, nodes, window)
+        above, below = excursions(voltages, nodes, window, supply)
     except (OSError, PeakError) as error:
         sys.stderr.write(f"peak: {error}\n")
         return 1
     print(summary(rows, over, worst, supply))
+    print(f"\nsignal nodes from {start * 1e9:.2f} ns: {len(nodes)}")
+    print(f"largest forward bias {bias[0]:.3f} V at {bias[1]} ({bias[2].path}, {bias[2].model})")
+    print(f"highest above the supply {above[0]:.3f} V ({above[1]}), lowest below ground {below[0]:.3f} V ({below[1]})")
     print(f"devices = {len(rows)}")
     print(f"overstress_count = {len(over)}")
     print(f"worst_margin_v = {worst[2][worst[3]]:.4f}")
@@ -304,6 +385,9 @@ def main(argv=None):
         # how far the circuit itself drives an overstressed device past its supply
         top = highest(over, 1)[0]
         print(f"overstress_above_supply_v = {top[1][top[3]] - supply:.4f}")
+    print(f"signal_forward_bias_v = {bias[0]:.4f}")
+    print(f"signal_above_supply_v = {above[0]:.4f}")
+    print(f"signal_below_ground_v = {below[0]:.4f}")
     return 0
 
 

@@ -87,15 +87,17 @@ Xbst_grp   grp_in   g_grp   vdd vdd_drv vss booster units=19 ; 80 regroup switch
 Cwire_g_short g_short vss 60f ; wire estimate, 16 row DACs
 
 * ------------------------------------------------------------ SAR bottom plates
-* Each driver's pull-up is sized to its group, so every line rises at the
-* same rate.
-Xbp_x0 up_x0 vdd bpx0 vref vdd_drv vss bp_driver units=1
-Xbp_x1 up_x1 vdd bpx1 vref vdd_drv vss bp_driver units=2
-Xbp_x2 up_x2 vdd bpx2 vref vdd_drv vss bp_driver units=4
+* The 8-unit groups are raised first, on the lower side, which is never above
+* vref then, so their lines may rise fast. The later groups may be raised
+* with their side near vdd, and their soft edge keeps the top plates from
+* being kicked above it.
+Xbp_x0 up_x0 vdd bpx0 vref vdd_drv vss bp_driver_soft units=1
+Xbp_x1 up_x1 vdd bpx1 vref vdd_drv vss bp_driver_soft units=2
+Xbp_x2 up_x2 vdd bpx2 vref vdd_drv vss bp_driver_soft units=4
 Xbp_x3 up_x3 vdd bpx3 vref vdd_drv vss bp_driver units=8
-Xbp_y0 up_y0 vdd bpy0 vref vdd_drv vss bp_driver units=1
-Xbp_y1 up_y1 vdd bpy1 vref vdd_drv vss bp_driver units=2
-Xbp_y2 up_y2 vdd bpy2 vref vdd_drv vss bp_driver units=4
+Xbp_y0 up_y0 vdd bpy0 vref vdd_drv vss bp_driver_soft units=1
+Xbp_y1 up_y1 vdd bpy1 vref vdd_drv vss bp_driver_soft units=2
+Xbp_y2 up_y2 vdd bpy2 vref vdd_drv vss bp_driver_soft units=4
 Xbp_y3 up_y3 vdd bpy3 vref vdd_drv vss bp_driver units=8
 
 * ------------------------------------------------------------ comparator

@@ -27,15 +27,18 @@ def write_raw(path, nodes, points=3):
     return path
 
 
-def judge(tmp_path, nodes, capsys):
-    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **nodes})
-    code = peak.main(["--raw", str(raw), "--instance", "xtop", str(BLOCK)])
+SIGNAL = ["--signal", "d", "--signal", "xtop.local"]
+
+
+def judge(tmp_path, nodes, capsys, extra=()):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **nodes})
+    code = peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL, *extra, str(BLOCK)])
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     return code, {key: float(value) for key, value in figures.items()}, out
 
 
-QUIET = {"d": 0.0, "g": 0.0, "b": 0.0, "top": 0.0, "xtop.local": 0.0}
+QUIET = {"d": 0.0, "g": 0.0, "b": 0.0, "top": 0.0, "rend": 0.0, "xtop.local": 0.0}
 
 
 # ------------------------------------------------------------ known answers
@@ -43,7 +46,7 @@ QUIET = {"d": 0.0, "g": 0.0, "b": 0.0, "top": 0.0, "xtop.local": 0.0}
 def test_quiet_block_has_full_margin(tmp_path, capsys):
     code, found, _ = judge(tmp_path, QUIET, capsys)
     assert code == 0
-    assert found["devices"] == 3
+    assert found["devices"] == 4
     assert found["overstress_count"] == 0
     assert found["worst_margin_v"] == pytest.approx(1.95)
 
@@ -75,6 +78,13 @@ def test_mim_plates(tmp_path, capsys):
     assert "xtop.xinner.xc" in out.split("worst device:")[1]
 
 
+def test_resistor_ends(tmp_path, capsys):
+    code, found, out = judge(tmp_path, {**QUIET, "rend": [0.0, 5.3, 0.0]}, capsys)
+    assert found["overstress_count"] == 1
+    assert found["worst_margin_v"] == pytest.approx(5.0 - 5.3)
+    assert "xtop.xr (sky130_fd_pr__res_high_po), ends" in out.split("worst device:")[1]
+
+
 @pytest.mark.parametrize("drain, plates", [(2.05, 5.3), (2.25, 5.1)])
 def test_worst_device_in_either_order(tmp_path, capsys, drain, plates):
     code, found, out = judge(tmp_path, {**QUIET, "d": drain, "top": plates}, capsys)
@@ -87,8 +97,8 @@ def test_worst_device_in_either_order(tmp_path, capsys, drain, plates):
 
 @pytest.mark.parametrize("drain", [1.97, 2.3])
 def test_overstress_measured_from_the_supply(tmp_path, capsys, drain):
-    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.98, **QUIET, "d": drain})
-    peak.main(["--raw", str(raw), "--instance", "xtop", str(BLOCK)])
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.98, "drv_ph": 1.98, **QUIET, "d": drain})
+    peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL, str(BLOCK)])
     out = capsys.readouterr().out
     assert "overstress_count = 1" in out
     assert f"overstress_above_supply_v = {drain - 1.98:.4f}" in out
@@ -104,9 +114,9 @@ def test_missing_node_fails(tmp_path, capsys):
 
 
 def test_truncated_raw_fails(tmp_path, capsys):
-    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **QUIET})
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **QUIET})
     raw.write_bytes(raw.read_bytes()[:-8])
-    assert peak.main(["--raw", str(raw), "--instance", "xtop", str(BLOCK)]) == 1
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL, str(BLOCK)]) == 1
 
 
 def test_missing_raw_fails(tmp_path):
@@ -116,13 +126,74 @@ def test_missing_raw_fails(tmp_path):
 def test_device_without_rating_fails(tmp_path, capsys):
     netlist = tmp_path / "nokit.sp"
     netlist.write_text(BLOCK.read_text().replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nokit_fet"))
-    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **QUIET})
-    assert peak.main(["--raw", str(raw), "--instance", "xtop", str(netlist)]) == 1
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **QUIET})
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL, str(netlist)]) == 1
 
 
 def test_unknown_instance_fails(tmp_path, capsys):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **QUIET})
+    assert peak.main(["--raw", str(raw), "--instance", "xnone", *SIGNAL, str(BLOCK)]) == 1
+
+
+# ------------------------------------------------------------ signal nodes
+# d carries the NMOS drain and the PMOS source, xtop.local the NMOS source and
+# the PMOS drain, all on the body b.
+
+def test_pmos_diffusion_above_its_well(tmp_path, capsys):
+    code, found, out = judge(tmp_path, {**QUIET, "d": 0.3}, capsys)
+    assert code == 0
+    assert found["signal_forward_bias_v"] == pytest.approx(0.3)
+    assert "at d (xtop.xinner.xmp, pfet_g5v0d10v5)" in out
+
+
+def test_nmos_diffusion_below_its_body(tmp_path, capsys):
+    code, found, out = judge(tmp_path, {**QUIET, "d": -0.2}, capsys)
+    assert found["signal_forward_bias_v"] == pytest.approx(0.2)
+    assert found["signal_below_ground_v"] == pytest.approx(0.2)
+    assert "at d (xtop.xinner.xmn, nfet_01v8)" in out
+
+
+@pytest.mark.parametrize("drain, local, node", [(0.3, -0.2, "d"), (0.1, -0.25, "xtop.local")])
+def test_worst_signal_node_in_either_order(tmp_path, capsys, drain, local, node):
+    code, found, out = judge(tmp_path, {**QUIET, "d": drain, "xtop.local": local}, capsys)
+    assert found["signal_forward_bias_v"] == pytest.approx(max(drain, -local))
+    assert f"forward bias {max(drain, -local):.3f} V at {node} " in out
+
+
+def test_only_the_frame_counts(tmp_path, capsys):
+    before = {**QUIET, "d": [0.5, 0.0, 0.0], "drv_ph": [0.0, 1.8, 1.8]}
+    code, found, _ = judge(tmp_path, before, capsys)
+    assert code == 0
+    assert found["signal_forward_bias_v"] == pytest.approx(0.0)
+    during = {**QUIET, "d": [0.0, 0.0, 0.4], "drv_ph": [0.0, 1.8, 1.8]}
+    code, found, _ = judge(tmp_path, during, capsys)
+    assert found["signal_forward_bias_v"] == pytest.approx(0.4)
+
+
+def test_signal_above_the_supply(tmp_path, capsys):
+    code, found, _ = judge(tmp_path, {**QUIET, "d": 2.0, "b": 1.8, "xtop.local": 1.8}, capsys)
+    assert found["signal_above_supply_v"] == pytest.approx(0.2)
+    assert found["signal_forward_bias_v"] == pytest.approx(0.2)
+
+
+def test_missing_frame_node_fails(tmp_path, capsys):
     raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, **QUIET})
-    assert peak.main(["--raw", str(raw), "--instance", "xnone", str(BLOCK)]) == 1
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL, str(BLOCK)]) == 1
+
+
+def test_frame_that_never_starts_fails(tmp_path, capsys):
+    code, _, _ = judge(tmp_path, {**QUIET, "drv_ph": 0.2}, capsys)
+    assert code == 1
+
+
+def test_signal_pattern_without_a_node_fails(tmp_path, capsys):
+    code, _, _ = judge(tmp_path, QUIET, capsys, extra=["--signal", "xtop.none*"])
+    assert code == 1
+
+
+def test_signal_node_without_a_junction_fails(tmp_path, capsys):
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **QUIET})
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", "--signal", "g", str(BLOCK)]) == 1
 
 
 # ------------------------------------------------------------ through ngspice
@@ -132,7 +203,8 @@ def test_node_names_match_ngspice(tmp_path, capsys):
     deck.write_text(BLOCK.read_text().replace(".param vd=0 vg=0 vb=0 vtop=0",
                                               ".param vd=2.3 vg=1.0 vb=0 vtop=0"))
     ngrun.run(deck, "tt", tmp_path / "run")
-    code = peak.main(["--raw", str(tmp_path / "run" / "peak.raw"), "--instance", "xtop", str(BLOCK)])
+    code = peak.main(["--raw", str(tmp_path / "run" / "peak.raw"), "--instance", "xtop",
+                      "--signal", "d", "--frame-node", "vdd", str(BLOCK)])
     out = capsys.readouterr().out
     assert code == 0
     assert "overstress_count = 1" in out
