@@ -9,13 +9,19 @@ booster bench: four line loads, cold start, steady firing, hold, drivers
 * switches), 30 fF (reset) and 20 fF (a small line). The mul line is its phase
 * driver on 64 mul gates and the column's wire estimate. The bottom-plate
 * driver runs an 8-unit line from its phase driver, with vref behind 100 ohm
-* and 2 pF of decoupling. Three more phase drivers have their own supplies:
+* and 2 pF of decoupling, and each soft driver a 1-, 2- or 4-unit line the
+* same way, with a vref source of its own. Three more phase drivers have their
+* own supplies:
 * the one feeding the 150 fF booster, one on a 500 fF line (the row-DAC
 * enable) and one on a 20 fF line (comparator clock). A phase driver at
 * drive=1 runs a 100 fF line for the delay.
 
 .csparam supply={vdd}
 .csparam vref_nominal={vref}
+
+* The 150 fF line and the 30 fF line take other loads and sizes through
+* these, for the drawn array's lines.
+.param load150=150f units150=19 load30=30f units30=4
 
 * ---------------------------------------------------------------- supplies ---
 Vvdd     vdd       0  {vdd}
@@ -38,10 +44,25 @@ Vmul_a   vdd_mul   0  {vdd}
 Vmul_d   drv_mul   0  pwl 0 0 1n {vdd}
 Vbp_a    vdd_bp    0  {vdd}
 Vbp_d    drv_bp    0  pwl 0 0 1n {vdd}
+Vs1_a    vdd_s1    0  {vdd}
+Vs1_d    drv_s1    0  pwl 0 0 1n {vdd}
+Vs2_a    vdd_s2    0  {vdd}
+Vs2_d    drv_s2    0  pwl 0 0 1n {vdd}
+Vs4_a    vdd_s4    0  {vdd}
+Vs4_d    drv_s4    0  pwl 0 0 1n {vdd}
 Viso     iso_b     0  {vdd}
 Vref     vref_src  0  {vref}
 Rref     vref_src  vref  100
 Cref     vref      0  2p
+Vref1    vref1_src 0  {vref}
+Rref1    vref1_src vref1 100
+Cref1    vref1     0  2p
+Vref2    vref2_src 0  {vref}
+Rref2    vref2_src vref2 100
+Cref2    vref2     0  2p
+Vref4    vref4_src 0  {vref}
+Rref4    vref4_src vref4 100
+Cref4    vref4     0  2p
 
 * ------------------------------------------------------------------ stimulus ---
 * Firings at 20 ns (cold), 180 ns (steady) and 340 ns (held 70 ns), 100 ps
@@ -58,19 +79,22 @@ Rseq100  seq  in_100  2k
 Rseq500  seq  in_500  2k
 Rseq20l  seq  in_20l  2k
 Rseqmul  seq  in_mul  2k
+Rseqs1   seq  in_s1   2k
+Rseqs2   seq  in_s2   2k
+Rseqs4   seq  in_s4   2k
 
 * ------------------------------------------------------------------ boosters ---
 Xp150    in_150  iso_b  fire_150  vdd_pb  drv_pb  0  phase_driver drive=0.25
-Xb150    fire_150  g150  vdd_150  drv_150  0  booster units=19
-Cline150 g150  0  150f
+Xb150    fire_150  g150  vdd_150  drv_150  0  booster units={units150}
+Cline150 g150  0  {load150}
 
 Xp120    in_120  iso_b  fire_120  vdd  drv_pd  0  phase_driver drive=0.25
 Xb120    fire_120  g120  vdd_120  drv_120  0  booster units=15
 Cline120 g120  0  120f
 
 Xp30     in_30   iso_b  fire_30   vdd  drv_pd  0  phase_driver drive=0.25
-Xb30     fire_30   g30   vdd_30   drv_30   0  booster units=4
-Cline30  g30   0  30f
+Xb30     fire_30   g30   vdd_30   drv_30   0  booster units={units30}
+Cline30  g30   0  {load30}
 
 Xp20     in_20   iso_b  fire_20   vdd  drv_pd  0  phase_driver drive=0.25
 Xb20     fire_20   g20   vdd_20   drv_20   0  booster units=3
@@ -86,6 +110,20 @@ Xpbp     in_bp   iso_b  raise     vdd_bp  drv_bp  0  phase_driver drive=0.25
 Xbp      raise   vdd_bp  bp  vref  drv_bp  0  bp_driver
 Xunits   bp  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=8
 Cwire_bp bp    0  32f  ; wire estimate, 15 % bottom-plate parasitic
+
+* ---------------------------------------------------- soft bottom-plate lines ---
+Xpbps1   in_s1   iso_b  raise_s1  vdd_s1  drv_s1  0  phase_driver drive=0.25
+Xbps1    raise_s1  vdd_s1  bp_s1  vref1  drv_s1  0  bp_driver_soft units=1
+Xunits1  bp_s1  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+Cwire_s1 bp_s1  0  4f
+Xpbps2   in_s2   iso_b  raise_s2  vdd_s2  drv_s2  0  phase_driver drive=0.25
+Xbps2    raise_s2  vdd_s2  bp_s2  vref2  drv_s2  0  bp_driver_soft units=2
+Xunits2  bp_s2  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=2
+Cwire_s2 bp_s2  0  8f
+Xpbps4   in_s4   iso_b  raise_s4  vdd_s4  drv_s4  0  phase_driver drive=0.25
+Xbps4    raise_s4  vdd_s4  bp_s4  vref4  drv_s4  0  bp_driver_soft units=4
+Xunits4  bp_s4  0  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=4
+Cwire_s4 bp_s4  0  16f
 
 * ------------------------------------------------------------- phase drivers ---
 Xp100    in_100  iso_b  line100   vdd  drv_pd  0  phase_driver drive=1
@@ -177,6 +215,50 @@ end
 let bp_low_mv = bp_low*1e3
 let bp_settle_ns = (t_settled - t_raise)*1e9
 print bp_low_mv bp_settle_ns
+
+* soft lines: each within its share of the 8-unit line's error, 4 mV over
+* the units in the group, the same charge on X
+meas tran t_raise_s1 when v(raise_s1)=half rise=1 from=175n > /dev/null
+meas tran t_raise_s2 when v(raise_s2)=half rise=1 from=175n > /dev/null
+meas tran t_raise_s4 when v(raise_s4)=half rise=1 from=175n > /dev/null
+let s1_error = abs(v(bp_s1) - vref_nominal)
+let s2_error = abs(v(bp_s2) - vref_nominal)
+let s4_error = abs(v(bp_s4) - vref_nominal)
+meas tran t_s1 when s1_error=4m fall=LAST from=175n to=188n > /dev/null
+meas tran t_s2 when s2_error=2m fall=LAST from=175n to=188n > /dev/null
+meas tran t_s4 when s4_error=1m fall=LAST from=175n to=188n > /dev/null
+meas tran s1_end find s1_error at=188n > /dev/null
+meas tran s2_end find s2_error at=188n > /dev/null
+meas tran s4_end find s4_error at=188n > /dev/null
+if s1_end >= 4m
+  echo "error: the 1-unit soft line is not within 4 mV of vref at 188 ns"
+  quit 1
+end
+if s2_end >= 2m
+  echo "error: the 2-unit soft line is not within 2 mV of vref at 188 ns"
+  quit 1
+end
+if s4_end >= 1m
+  echo "error: the 4-unit soft line is not within 1 mV of vref at 188 ns"
+  quit 1
+end
+let soft1_settle_ns = (t_s1 - t_raise_s1)*1e9
+let soft2_settle_ns = (t_s2 - t_raise_s2)*1e9
+let soft4_settle_ns = (t_s4 - t_raise_s4)*1e9
+let soft_settle_ns = max(soft1_settle_ns, max(soft2_settle_ns, soft4_settle_ns))
+print soft1_settle_ns soft2_settle_ns soft4_settle_ns soft_settle_ns
+
+* soft driver energy for one raise, the phase driver included
+meas tran qs1_a integ i(Vs1_a) from=175n to=335n > /dev/null
+meas tran qs1_d integ i(Vs1_d) from=175n to=335n > /dev/null
+meas tran qs2_a integ i(Vs2_a) from=175n to=335n > /dev/null
+meas tran qs2_d integ i(Vs2_d) from=175n to=335n > /dev/null
+meas tran qs4_a integ i(Vs4_a) from=175n to=335n > /dev/null
+meas tran qs4_d integ i(Vs4_d) from=175n to=335n > /dev/null
+let soft1_energy_pj = -(qs1_a + qs1_d)*supply*1e12
+let soft2_energy_pj = -(qs2_a + qs2_d)*supply*1e12
+let soft4_energy_pj = -(qs4_a + qs4_d)*supply*1e12
+print soft1_energy_pj soft2_energy_pj soft4_energy_pj
 
 * bottom-plate driver energy for one raise, drivers and gates only
 meas tran qbp_a integ i(Vbp_a) from=175n to=335n > /dev/null

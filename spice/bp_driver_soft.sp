@@ -9,8 +9,8 @@
 * its edge is slower and its bypass later.
 .param r_unit  = {30 - 2.5*units}
 .param l_limit = {(1000*r_unit - 690)/929 - 0.25}
-.param w_delay = {5 - 0.75*units}
-.param w_up    = {7*units}
+.param w_delay = {6 - 0.9*units}
+.param w_up    = {3.5*units}
 .param w_by    = {7*units}
 .param w_un    = {max(0.42, 0.5*units)}
 .param w_uq    = {max(0.42, 0.25*units)}
@@ -21,7 +21,7 @@
 * with a time constant of 0.6 ns (4 units) to 0.8 ns (1 unit) at tt, slowly
 * enough for the cell top plates on it to follow through their regroup
 * switches.
-XMup   limit   up_b     vref     vref     sky130_fd_pr__pfet_01v8_lvt w={w_up} l=0.35 ad={0.29*w_up} as={0.29*w_up} pd={2*(w_up+0.29)} ps={2*(w_up+0.29)} ; 7 um a unit, small against the resistor
+XMup   limit   up_b     vref     vref     sky130_fd_pr__pfet_01v8_lvt w={w_up} l=0.35 ad={0.29*w_up} as={0.29*w_up} pd={2*(w_up+0.29)} ps={2*(w_up+0.29)} ; 3.5 um a unit, 2 kohm at 1 unit, small against the resistor
 XRlimit limit  bp       vss      sky130_fd_pr__res_high_po w=0.35 l={l_limit} m={units} ; one segment a unit, 27.5 kohm at 1 unit down to 20 kohm at 4
 XMun   up_b    raise    vss      vss      sky130_fd_pr__nfet_01v8     w={w_un} l=0.15 ad={0.29*w_un} as={0.29*w_un} pd={2*(w_un+0.29)} ps={2*(w_un+0.29)} ; pull-up on within 0.2 ns of raise
 XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l=0.15 ad={0.29*w_uq} as={0.29*w_uq} pd={2*(w_uq+0.29)} ps={2*(w_uq+0.29)} ; holds the pull-up off at vdd, in sleep too
@@ -36,16 +36,16 @@ XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.84 l=0
 XMds   delay   raise    sink     vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; wide, keeps the native's drain high
 XMdk   sink    vdd_drv  vss      vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
 XMdc   vss     delay    vss      vss      sky130_fd_pr__nfet_01v8     w={w_delay} l=0.6 ad={0.29*w_delay} as={0.29*w_delay} pd={2*(w_delay+0.29)} ps={2*(w_delay+0.29)} ; gate capacitor, 10 to 25 fF, sets the delay
-XMin   delay_b delay    vss      vss      sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; four times the PMOS, trips near the NMOS threshold
-XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; drives the NAND, 5 fF
+XMin   delay_b delay    vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; trips near the NMOS threshold
+XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; a quarter of the NMOS's strength, drives the NAND
 
 * ----------------------------------------------------------------- bypass ---
 * The bypass joins the line to vref once delay has tripped and finishes the
 * settling. The NAND opens it as soon as raise falls.
 XMby   bp      bypass_b vref     vref     sky130_fd_pr__pfet_01v8_lvt w={w_by} l=0.35 ad={0.29*w_by} as={0.29*w_by} pd={2*(w_by+0.29)} ps={2*(w_by+0.29)} ; as the fast driver's pull-up, 7 um a unit
-XMbn1  bypass_b delay_b nand_mid vss      sky130_fd_pr__nfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; bypass gate down in 0.2 ns
-XMbn2  nand_mid raise   vss      vss      sky130_fd_pr__nfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; series pair
-XMbp1  bypass_b delay_b vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; as the NMOS pair
+XMbn2  bypass_b raise   nand_mid vss      sky130_fd_pr__nfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; bypass gate down in 0.2 ns
+XMbn1  nand_mid delay_b vss      vss      sky130_fd_pr__nfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; below the raise input, so the bypass gate does not couple into delay_b
+XMbp1  bypass_b delay_b vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only holds the bypass off before the trip
 XMbp2  bypass_b raise   vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; bypass off before the pull-down turns on
 
 * ------------------------------------------------------- pull-down enable ---

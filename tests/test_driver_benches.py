@@ -109,7 +109,21 @@ def mul_line(rise, fall, charge_pc):
     return f"Vstand_mul g_mul 0 pwl({volts})\nIstand_mul drv_mul 0 pwl({draw})"
 
 
+def soft_line(units, points, milliamps):
+    """A soft line's raise and bottom plate as bottom_plate gives them, and its driver's draw."""
+    steps = " ".join(f"{180.25 + t:.4f}n {VREF + mv * 1e-3}" for t, mv in points)
+    steps += f" 190.9n {VREF + points[-1][1] * 1e-3}"
+    return {
+        f"Xpbps{units}": f"Istand_s{units} drv_s{units} 0 pwl(0 0 185n 0 185.1n {milliamps}m "
+                         f"186.1n {milliamps}m 186.2n 0)",
+        f"Xbps{units}": f"Vstand_raise_s{units} raise_s{units} 0 pwl(0 0 180.2n 0 180.3n {VDD} "
+                        f"190.2n {VDD} 190.3n 0)\n"
+                        f"Vstand_bp_s{units} bp_s{units} 0 pwl(0 0 180.25n 0 {steps} 191n {VREF} 192n 0)",
+    }
+
+
 RINGING = [(1.0, 0), (2.0, 1.0), (2.5, 0)]
+SOFT = [(1.0, 10.0), (2.0, 5.0), (2.5, 0)]
 
 STANDINS = {
     "Xb150": line("g150", "drv_150", 3.3, 3.2, rise=1.0, fall=1.5, charge_pc=1.1, droop=0.01),
@@ -119,6 +133,9 @@ STANDINS = {
     "Xpbp": "Istand_bp drv_bp 0 pwl(0 0 185n 0 185.1n 0.25m 186.1n 0.25m 186.2n 0)",
     "Xbp": bottom_plate(0.3, RINGING),
     "Xpmul": mul_line(rise=0.3, fall=0.2, charge_pc=0.4),
+    **soft_line(1, SOFT, 0.1),
+    **soft_line(2, SOFT, 0.2),
+    **soft_line(4, SOFT, 0.3),
 }
 
 
@@ -145,6 +162,10 @@ def test_booster_figures_read_back(tmp_path):
         "bp_low_mv": 0.3, "bp_settle_ns": 2.25,
         "mul_rise_ps": 240, "mul_fall_ps": 160, "energy_mul_pj": 0.4 * VDD,
         "bp_energy_pj": 0.275 * VDD,
+        # each soft line's own tolerance, 4 mV over its units, on the same ramp
+        "soft1_settle_ns": 2.1, "soft2_settle_ns": 2.3, "soft4_settle_ns": 2.4,
+        "soft_settle_ns": 2.4,
+        "soft1_energy_pj": 0.11 * VDD, "soft2_energy_pj": 0.22 * VDD, "soft4_energy_pj": 0.33 * VDD,
     }
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.02), name
@@ -178,3 +199,18 @@ def test_dead_mul_line_fails(tmp_path):
 def test_unsettled_bottom_plate_fails(tmp_path):
     with pytest.raises(SystemExit):
         booster_bench(tmp_path, Xbp=bottom_plate(0.0, [(1.0, 2.0)]))
+
+
+def test_slowest_soft_line_found_in_either_order(tmp_path):
+    late = [(3.0, 10.0), (3.5, 0)]
+    found = booster_bench(tmp_path, **soft_line(1, late, 0.1))
+    assert found["soft1_settle_ns"] == pytest.approx(3.3, rel=0.02)
+    assert found["soft_settle_ns"] == pytest.approx(3.3, rel=0.02)
+    found = booster_bench(tmp_path, **soft_line(4, late, 0.3))
+    assert found["soft4_settle_ns"] == pytest.approx(3.45, rel=0.02)
+    assert found["soft_settle_ns"] == pytest.approx(3.45, rel=0.02)
+
+
+def test_unsettled_soft_line_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        booster_bench(tmp_path, **soft_line(2, [(1.0, 3.0)], 0.2))
