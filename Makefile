@@ -18,7 +18,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  = $(wildcard signoff/*.toml)
 LOCKED   = $(filter %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl mac wake layout extract test pytest signoff generated clean
+.PHONY: all setup rtl mac energy wake layout extract test pytest signoff generated clean
 
 all: rtl
 
@@ -54,6 +54,12 @@ mac: setup rtl
 	$(RUN) benches/mac.sp --dir $(BUILD)/mac/$(CORNER) \
 	    --swap benches/mac_stimulus.inc=$(BUILD)/mac/stimulus.inc
 	$(PYTHON) -m mactools.mac_report $(VEC) --log $(BUILD)/mac/$(CORNER)/run.log --table
+
+energy: setup rtl
+	$(PYTHON) -m mactools.energy_domains split --out $(BUILD)/energy/mac_column.sp
+	$(RUN) benches/mac.sp --dir $(BUILD)/energy/$(CORNER) \
+	    --swap spice/mac_column.sp=$(abspath $(BUILD))/energy/mac_column.sp
+	$(PYTHON) -m mactools.energy_domains report $(BUILD)/energy/$(CORNER)/run.log
 
 wake: setup rtl
 	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)

@@ -33,8 +33,8 @@ Rry2 raise_src raise_y2 2k
 Rry3 raise_src raise_y3 2k
 
 * ------------------------------------------------------------ driver bank ---
-* As in the column: phase drivers at drive=0.25, each pull-up sized to its
-* group.
+* As in the column: phase drivers at drive=0.25, soft drivers for the 1-, 2-
+* and 4-unit groups and the fast driver for the 8-unit ones.
 Xph_rx0 raise_x0 iso_b up_x0 vdd vdd_drv 0 phase_driver drive=0.25
 Xph_rx1 raise_x1 iso_b up_x1 vdd vdd_drv 0 phase_driver drive=0.25
 Xph_rx2 raise_x2 iso_b up_x2 vdd vdd_drv 0 phase_driver drive=0.25
@@ -43,13 +43,13 @@ Xph_ry0 raise_y0 iso_b up_y0 vdd vdd_drv 0 phase_driver drive=0.25
 Xph_ry1 raise_y1 iso_b up_y1 vdd vdd_drv 0 phase_driver drive=0.25
 Xph_ry2 raise_y2 iso_b up_y2 vdd vdd_drv 0 phase_driver drive=0.25
 Xph_ry3 raise_y3 iso_b up_y3 vdd vdd_drv 0 phase_driver drive=0.25
-Xbp_x0 up_x0 vdd bpx0 vref vdd_drv 0 bp_driver units=1
-Xbp_x1 up_x1 vdd bpx1 vref vdd_drv 0 bp_driver units=2
-Xbp_x2 up_x2 vdd bpx2 vref vdd_drv 0 bp_driver units=4
+Xbp_x0 up_x0 vdd bpx0 vref vdd_drv 0 bp_driver_soft units=1
+Xbp_x1 up_x1 vdd bpx1 vref vdd_drv 0 bp_driver_soft units=2
+Xbp_x2 up_x2 vdd bpx2 vref vdd_drv 0 bp_driver_soft units=4
 Xbp_x3 up_x3 vdd bpx3 vref vdd_drv 0 bp_driver units=8
-Xbp_y0 up_y0 vdd bpy0 vref vdd_drv 0 bp_driver units=1
-Xbp_y1 up_y1 vdd bpy1 vref vdd_drv 0 bp_driver units=2
-Xbp_y2 up_y2 vdd bpy2 vref vdd_drv 0 bp_driver units=4
+Xbp_y0 up_y0 vdd bpy0 vref vdd_drv 0 bp_driver_soft units=1
+Xbp_y1 up_y1 vdd bpy1 vref vdd_drv 0 bp_driver_soft units=2
+Xbp_y2 up_y2 vdd bpy2 vref vdd_drv 0 bp_driver_soft units=4
 Xbp_y3 up_y3 vdd bpy3 vref vdd_drv 0 bp_driver units=8
 
 * ------------------------------------------------------------- group units ---
