@@ -33,11 +33,11 @@ XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l
 * 1.6 ns (1 unit) after raise at tt, and within 1.25 times that at every
 * corner.
 XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; recharges delay before the next raise
-XMds   delay   raise    sink     vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; wide, keeps the native's drain high
-XMdk   sink    vdd_drv  vss      vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
+XMdk   delay   vdd_drv  sink     vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
+XMds   sink    raise    vss      vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; wide, keeps the native's source low
 XMdc   vss     delay    vss      vss      sky130_fd_pr__nfet_01v8     w={w_delay} l=0.6 ad={0.29*w_delay} as={0.29*w_delay} pd={2*(w_delay+0.29)} ps={2*(w_delay+0.29)} ; gate capacitor, 10 to 25 fF, sets the delay
 XMin   delay_b delay    vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; trips near the NMOS threshold
-XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; a quarter of the NMOS's strength, drives the NAND
+XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8_hvt w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 ; high Vt, its gate sits at vdd through sleep; weaker than the NMOS, drives the NAND
 
 * ----------------------------------------------------------------- bypass ---
 * The bypass joins the line to vref once delay has tripped and finishes the
