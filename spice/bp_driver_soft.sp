@@ -29,10 +29,9 @@ XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l
 * ------------------------------------------------------------------ delay ---
 * A native sink discharges delay from vdd at a current that hardly moves over
 * the corners, and the inverter trips near the NMOS threshold, which is
-* highest where the sink is slowest. The bypass closes 1.2 ns (4 units) to
-* 1.6 ns (1 unit) after raise at tt, and within 1.25 times that at every
-* corner.
-XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; recharges delay before the next raise
+* highest where the sink is slowest. The bypass closes 1.0 ns (4 units) to
+* 1.5 ns (1 unit) after raise at tt, and within 15 % of that at every corner.
+XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; recharges delay after the keeper is on
 XMdk   delay   vdd_drv  sink     vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
 XMds   sink    raise    vss      vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; wide, keeps the native's source low
 XMdc   vss     delay    vss      vss      sky130_fd_pr__nfet_01v8     w={w_delay} l=0.6 ad={0.29*w_delay} as={0.29*w_delay} pd={2*(w_delay+0.29)} ps={2*(w_delay+0.29)} ; gate capacitor, 10 to 25 fF, sets the delay
@@ -45,6 +44,7 @@ XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8_hvt w=1.5  l=0
 XMby   bp      bypass_b vref     vref     sky130_fd_pr__pfet_01v8_lvt w={w_by} l=0.35 ad={0.29*w_by} as={0.29*w_by} pd={2*(w_by+0.29)} ps={2*(w_by+0.29)} ; as the fast driver's pull-up, 7 um a unit
 XMbn2  bypass_b raise   nand_mid vss      sky130_fd_pr__nfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; bypass gate down in 0.2 ns
 XMbn1  nand_mid delay_b vss      vss      sky130_fd_pr__nfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; below the raise input, so the bypass gate does not couple into delay_b
+XMbk   nand_mid up_b    vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds nand_mid once raise has fallen
 XMbp1  bypass_b delay_b vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only holds the bypass off before the trip
 XMbp2  bypass_b raise   vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_nand} l=0.15 ad={0.29*w_nand} as={0.29*w_nand} pd={2*(w_nand+0.29)} ps={2*(w_nand+0.29)} ; bypass off before the pull-down turns on
 
