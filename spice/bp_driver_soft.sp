@@ -9,7 +9,7 @@
 * its edge is slower and its bypass later.
 .param r_unit  = {30 - 2.5*units}
 .param l_limit = {(1000*r_unit - 690)/929 - 0.25}
-.param w_delay = {6 - 0.9*units}
+.param w_delay = {5.4 - 0.75*units}
 .param w_up    = {3.5*units}
 .param w_by    = {7*units}
 .param w_un    = {max(0.42, 0.5*units)}
@@ -31,9 +31,9 @@ XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l
 * the corners, and the inverter trips near the NMOS threshold, which is
 * highest where the sink is slowest. The bypass closes 1.0 ns (4 units) to
 * 1.5 ns (1 unit) after raise at tt, and within 15 % of that at every corner.
-XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; recharges delay after the keeper is on
-XMdk   delay   vdd_drv  sink     vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
-XMds   sink    raise    vss      vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; wide, keeps the native's source low
+XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge into delay as raise turns it off, recharges it after the keeper is on
+XMds   delay   raise    sink     vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; small, so its channel charge hardly moves delay
+XMdk   sink    vdd_drv  vss      vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
 XMdc   vss     delay    vss      vss      sky130_fd_pr__nfet_01v8     w={w_delay} l=0.6 ad={0.29*w_delay} as={0.29*w_delay} pd={2*(w_delay+0.29)} ps={2*(w_delay+0.29)} ; gate capacitor, 10 to 25 fF, sets the delay
 XMin   delay_b delay    vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; trips near the NMOS threshold
 XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8_hvt w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 ; high Vt, its gate sits at vdd through sleep; weaker than the NMOS, drives the NAND
