@@ -14,8 +14,10 @@ line from 0 V to about 1.9 vdd with charge from vdd_drv alone and takes about
 half of the line's charge back when the line falls. The boosted lines are
 g_rst, g_row, g_short, g_col and g_grp. g_mul needs no boost, because the mul
 device only ever passes vss, so its phase driver drives the line directly at
-vdd_drv. A ``bp_driver`` raises one SAR group's bottom-plate line from vss to
-vref through a PMOS whose n-well sits on vref.
+vdd_drv. A bottom-plate driver raises one SAR group's line from vss to vref
+through a PMOS whose n-well sits on vref. The 8-unit groups use the fast
+``bp_driver``. The 1-, 2- and 4-unit groups use ``bp_driver_soft``, whose
+slower edge lets the cell top plates on the line follow it.
 
 All figures below are schematic, from ngspice with the kit models and the
 corner's resistor and capacitor sets, and name the bench and corner that made
@@ -209,6 +211,24 @@ ss_cold, sf and fs. The values used in the booster bench are listed below.
      - 20 fF
      - 3
      - 0.62 pF
+   * - g_row, g_col, g_grp, drawn array
+     - 190 fF
+     - 24
+     - 4.9 pF
+   * - g_row, g_col, g_grp, drawn array
+     - 240 fF
+     - 30
+     - 6.2 pF
+   * - g_rst, drawn array
+     - 42 fF
+     - 6
+     - 1.2 pF
+
+The drawn array puts 110 to 118 fF of wiring and about 80 fF of gates on
+each of g_row, g_col and g_grp, and 32 fF of wiring and 10 fF of gates on
+g_rst. The column keeps units=19 and units=4 on these lines while it
+simulates the schematic array, and takes the drawn sizes with the drawn
+array.
 
 2.6 Figures
 -----------
@@ -355,6 +375,187 @@ the energy per firing on the 20 fF line, which is mostly fixed overhead.
      - 0.35
      - 0.35
 
+The drawn lines are listed below, first with the sizes of the estimated
+loads and then with the sizes of section 2.5 (booster bench with
+``--param load150=190f --param units150=19 --param load30=42f --param
+units30=4``, and so on). Their rise is not read on the 42 fF line. energy_pj
+is one firing of the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12 14
+
+   * - Line, units, figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - Limit
+   * - 190 fF, 19, level over vdd
+     - 1.875
+     - 1.887
+     - 1.861
+     - 1.872
+     - 1.874
+     - about 1.89
+   * - 190 fF, 19, rise_ns
+     - 0.91
+     - 1.15
+     - 0.79
+     - 1.09
+     - 0.94
+     - 1.5
+   * - 190 fF, 19, fall_ns
+     - 1.25
+     - 1.29
+     - 1.24
+     - 1.14
+     - 1.21
+     - about 1
+   * - 190 fF, 19, energy_pj
+     - 3.14
+     - 2.48
+     - 4.08
+     - 2.49
+     - 2.47
+     -
+   * - 240 fF, 19, level over vdd
+     - 1.853
+     - 1.867
+     - 1.836
+     - 1.850
+     - 1.852
+     - about 1.89
+   * - 240 fF, 19, rise_ns
+     - 0.97
+     - 1.19
+     - 0.86
+     - 1.12
+     - 1.00
+     - 1.5
+   * - 240 fF, 19, fall_ns
+     - 1.50
+     - 1.52
+     - 1.50
+     - 1.34
+     - 1.43
+     - about 1
+   * - 240 fF, 19, energy_pj
+     - 3.64
+     - 2.88
+     - 4.69
+     - 2.89
+     - 2.87
+     -
+   * - 42 fF, 4, level over vdd
+     - 1.865
+     - 1.879
+     - 1.849
+     - 1.863
+     - 1.864
+     - about 1.89
+   * - 42 fF, 4, fall_ns
+     - 1.36
+     - 1.49
+     - 1.28
+     - 1.26
+     - 1.36
+     - about 1
+   * - 42 fF, 4, energy_pj
+     - 0.73
+     - 0.57
+     - 0.94
+     - 0.58
+     - 0.58
+     -
+   * - 190 fF, 24, level over vdd
+     - 1.893
+     - 1.903
+     - 1.881
+     - 1.890
+     - 1.892
+     - about 1.89
+   * - 190 fF, 24, rise_ns
+     - 0.85
+     - 1.10
+     - 0.73
+     - 1.04
+     - 0.89
+     - 1.5
+   * - 190 fF, 24, fall_ns
+     - 1.06
+     - 1.11
+     - 1.04
+     - 0.98
+     - 1.03
+     - about 1
+   * - 190 fF, 24, energy_pj
+     - 3.43
+     - 2.71
+     - 4.51
+     - 2.72
+     - 2.71
+     -
+   * - 240 fF, 30, level over vdd
+     - 1.893
+     - 1.903
+     - 1.881
+     - 1.890
+     - 1.892
+     - about 1.89
+   * - 240 fF, 30, rise_ns
+     - 0.84
+     - 1.09
+     - 0.73
+     - 1.04
+     - 0.89
+     - 1.5
+   * - 240 fF, 30, fall_ns
+     - 1.06
+     - 1.10
+     - 1.04
+     - 0.98
+     - 1.03
+     - about 1
+   * - 240 fF, 30, energy_pj
+     - 4.30
+     - 3.40
+     - 5.65
+     - 3.41
+     - 3.39
+     -
+   * - 42 fF, 6, level over vdd
+     - 1.898
+     - 1.907
+     - 1.886
+     - 1.895
+     - 1.897
+     - about 1.89
+   * - 42 fF, 6, fall_ns
+     - 1.02
+     - 1.12
+     - 0.96
+     - 0.96
+     - 1.02
+     - about 1
+   * - 42 fF, 6, energy_pj
+     - 0.84
+     - 0.67
+     - 1.10
+     - 0.67
+     - 0.67
+     -
+
+With the estimated sizes the level falls 1 % to 2 % short at every corner,
+and the fall stretches to 1.5 ns, so the drawn lines need the larger sizes.
+At C / 8 units every level, rise and fall returns to that of the 150 fF line.
+The level matters most at fs, where the cell switch is close to its
+threshold at 15/16 vdd (below). At tt, the three lines then cost 2.1 pJ a
+frame more than on the estimated loads at 190 fF and 4.7 pJ more at 240 fF,
+and g_rst 0.24 pJ more. If the wiring is cut to 60 fF, the lines carry
+140 fF and C / 8 gives units=18 (not simulated).
+
 The resistance of one cell switch (nfet_g5v0d10v5, 0.6 um by 0.5 um) with its
 gate held by the 150 fF booster at units=19 is listed below. The largest
 value is taken over passed levels from 0 to 15/16 vdd.
@@ -470,18 +671,20 @@ at ss_cold, where the steady frame reads 14 and the first frame after sleep
 15 for a vector of S = 1856, half an LSB from both thresholds (wake bench,
 schematic).
 
-3. Bottom-plate driver
-======================
+3. Bottom-plate drivers
+=======================
+
+3.1 Fast driver
+---------------
 
 The pull-up is a PMOS, pfet_01v8_lvt at L = 0.35 um, from vref to bp. Its
 n-well sits on vref and its gate is driven low to raise. At rest its gate is
-at vdd, vdd/2 above its source, so it draws no current from vref. Its width is
-7 um a unit of the group, so every group's line rises at the same rate: 56 um
-for 8 units, down to 7 um for 1. A PMOS from vref has no more gate drive than
-vref, 0.81 V at the 1.62 V corners, so the low-threshold device is needed
-(doc/notes/bp_pullup_drive.rst). The pull-down is a 1.8 V NMOS, 2 um wide,
-which only ever sees vref. Two inverters from raise drive the two gates. The
-pull-down's inverter trips low, so on a rising raise the pull-down is off
+at vdd, vdd/2 above its source, so it draws no current from vref. It is
+56 um wide for the 8 units of its group. A PMOS from vref has no more gate
+drive than vref, 0.81 V at the 1.62 V corners, so the low-threshold device is
+needed (doc/notes/bp_pullup_drive.rst). The pull-down is a 1.8 V NMOS, 2 um
+wide, which only ever sees vref. Two inverters from raise drive the two gates.
+The pull-down's inverter trips low, so on a rising raise the pull-down is off
 before the pull-up's gate has fallen, and on a falling raise it turns on only
 after the pull-up is off.
 
@@ -489,14 +692,67 @@ The pull-up's gate inverter runs from vdd, so the pull-up stays off while
 vdd_drv is down. Every line is dropped to vss before the header opens (the
 phase drivers' outputs fall with isolation, one cycle ahead), floats there
 through sleep and does not move at wake. The pull-down's inverter stays on
-vdd_drv. The port list changed for this: vdd takes the place of g_up, which
-was unused and tied to raise. With the inverter on vdd_drv the pull-up was on
-in sleep and held the lines at vref, and at wake the lines fell back to vss
-with both devices conducting for about 1 ns (0.14 mA and 75 fC on vref for an
-8-unit driver at ff_hot, a one-driver bench outside the project benches). The
-wake deck at ff_hot was voided in that version (doc/notes/wake_time_reversal.rst).
+vdd_drv. With the inverter on vdd_drv the pull-up was on in sleep and held
+the lines at vref, and at wake the lines fell back to vss with both devices
+conducting for about 1 ns (0.14 mA and 75 fC on vref for an 8-unit driver at
+ff_hot, a one-driver bench outside the project benches). The wake deck at
+ff_hot was voided in that version (doc/notes/wake_time_reversal.rst).
 
-The ports are listed below in subcircuit order.
+The fast driver raises its line in about 0.2 ns. Only the 8-unit groups use
+it. They are raised at the first SAR step, always on the lower side, which
+then stands at vref or below, so the cells on the line stay far from vdd
+however fast their bottom plates rise.
+
+3.2 Soft driver
+---------------
+
+A later SAR step raises a smaller group while its side may be close to full
+scale. The cell's top plate follows its bottom plate at once and gives the
+step's charge to X or Y only through its regroup switch, whose time constant
+is 0.3 ns at ff_hot and about 0.7 ns at ss_cold, where the switch has its
+source close to vdd and is nearly off. Behind the fast driver the plate of
+the 1-unit cell on X stood 0.48 V above vdd at ff_hot and 0.36 V above it at
+ss_cold, which forward biased the p+ drains of XMdisp and XMtwinp in their
+n-well at vdd (doc/notes/top_plate_kick.rst).
+
+bp_driver_soft raises the line in two phases. Its pull-up, 3.5 um a unit of
+the same device, reaches the line through a p+ poly resistor (res_high_po,
+0.35 um wide, one segment a unit of 27.5 kohm at 1 unit, 25 kohm at 2 and
+20 kohm at 4). The line first rises with a time constant of 0.6 ns (4 units)
+to 0.8 ns (1 unit) at tt. A bypass PMOS of 7 um a unit, as wide as the fast
+driver's pull-up, then joins the line straight to vref and finishes the
+settling. A NAND of raise and a delayed raise drives the bypass gate, so the
+bypass opens as soon as raise falls. A minimum NMOS, gated by the pull-up's
+gate, holds the NAND's inner node at vss once raise has fallen
+(doc/notes/soft_driver_inner_node.rst).
+
+The delay is a gate capacitor (nfet_01v8, 0.6 um long, 4.65 um wide at 1
+unit down to 2.4 um at 4) that a native NMOS (nfet_05v0_nvt, 0.84 um by 4 um,
+gate at vdd_drv) discharges from vdd through a 1 um switch, and an inverter
+whose NMOS is the stronger,
+so it trips near the NMOS threshold. The inverter's PMOS is high-Vt, because
+its gate sits at vdd through sleep (doc/notes/soft_driver_sleep_leak.rst). The native's current hardly moves over
+the corners, and the trip point is highest where the devices are slowest,
+which keeps the bypass close to the same time at every corner. It closes
+0.93 ns after raise at 4 units, 1.23 ns at 2 and 1.37 ns at 1 at tt, 9 % to
+14 % earlier at ff_hot and 26 % to 30 % later at ss_cold (a one-line bench
+outside the project benches).
+
+The resistor carries up to 50 uA at 4 units, 140 uA a um of its width, for
+about 0.2 ns at the start of a raise. That is inside the kit's range for the
+device (P+ poly precision resistors, up to 500 uA a um) and above its
+preferred 100 uA a um. A driver of 4 units has 18 MOSFETs, one of them the
+delay's capacitor, and 4 resistor segments.
+
+In sleep raise is low, so the pull-up and the bypass gates sit at vdd, the
+delay node at vdd and the native's switch is off. The bypass gate's NAND, the
+delay inverter and the pull-up's gate inverter run from vdd, so nothing moves
+at wake, as with the fast driver.
+
+3.3 Ports
+---------
+
+Both drivers have the ports listed below, in subcircuit order.
 
 .. list-table::
    :header-rows: 1
@@ -505,30 +761,42 @@ The ports are listed below in subcircuit order.
    * - Port
      - Function
    * - raise
-     - vdd_drv level, gates of both inverters, about 8 fF at 8 units
+     - vdd_drv level, gates of the inverters (and of the soft driver's delay
+       and NAND), about 8 fF at 8 units
    * - vdd
-     - always-on supply of the pull-up's gate inverter
+     - always-on supply of the pull-up's gate inverter (and of the soft
+       driver's delay and NAND)
    * - bp
      - bottom-plate line of one group
    * - vref
-     - reference level, source and n-well of the pull-up
+     - reference level, source and n-well of the pull-up and the bypass
    * - vdd_drv, vss
-     - gated supply of the pull-down's inverter, ground
+     - gated supply of the pull-down's inverter (and gate of the soft
+       driver's native), ground
    * - units
-     - parameter, units in the group (default 8)
+     - parameter, units in the group (default 8 for the fast driver, 1 for
+       the soft one)
 
-The settling time is measured on 8 units (their corner capacitance plus
-32 fF of wire), with vref behind 100 ohm and 2 pF, from raise at half swing
-to bp within 0.5 mV of the nominal vref. bp_energy_pj is the charge of the
-phase driver and the driver's own gates over one raise and drop, from vdd and
-vdd_drv, times vdd. The vref current is the bank of eight drivers, awake and
-idle after one raise, with the column's 1.8 pF on vref (vref_idle.sp).
+3.4 Figures
+-----------
+
+The settling time of the fast driver is measured on 8 units (their corner
+capacitance plus 32 fF of wire), with vref behind 100 ohm and 2 pF, from raise
+at half swing to bp within 0.5 mV of the nominal vref. A soft line of m units
+(m unit capacitors and 4 fF of wire a unit, on a vref source of its own) is
+given the same charge error on X, 4 mV / m, so soft_settle_ns is the slowest
+of the 1-unit line to 4 mV, the 2-unit line to 2 mV and the 4-unit line to
+1 mV. The energies are the charge of the phase driver and the driver's own
+gates over one raise and drop, from vdd and vdd_drv, times vdd; the line's own
+charge comes from vref and is not counted. The vref current is the bank of
+eight drivers, awake and idle after one raise, with the column's 1.8 pF on
+vref (vref_idle.sp).
 
 .. list-table::
    :header-rows: 1
    :widths: 30 12 12 12 12 12 10
 
-   * - Figure
+   * - Figure (bench)
      - tt
      - ss_cold
      - ff_hot
@@ -542,28 +810,141 @@ idle after one raise, with the column's 1.8 pF on vref (vref_idle.sp).
      - 2.54
      - 1.69
      - 2.8
-   * - bp_energy_pj (booster.sp)
+   * - soft1_settle_ns (booster.sp)
+     - 1.89
+     - 2.64
+     - 1.69
+     - 2.51
+     - 1.95
+     -
+   * - soft2_settle_ns (booster.sp)
+     - 1.98
+     - 2.65
+     - 1.81
+     - 2.56
+     - 2.02
+     -
+   * - soft4_settle_ns (booster.sp)
+     - 2.02
+     - 2.61
+     - 1.86
+     - 2.58
+     - 2.05
+     -
+   * - soft_settle_ns (booster.sp)
+     - 2.02
+     - 2.65
+     - 1.86
+     - 2.58
+     - 2.05
+     - 2.8
+   * - bp_energy_pj, 8 units (booster.sp)
      - 0.35
      - 0.25
      - 0.53
      - 0.25
      - 0.28
      -
+   * - soft1_energy_pj (booster.sp)
+     - 0.23
+     - 0.17
+     - 0.39
+     - 0.17
+     - 0.18
+     -
+   * - soft2_energy_pj (booster.sp)
+     - 0.29
+     - 0.22
+     - 0.47
+     - 0.22
+     - 0.23
+     -
+   * - soft4_energy_pj (booster.sp)
+     - 0.42
+     - 0.30
+     - 0.63
+     - 0.30
+     - 0.33
+     -
    * - vref_idle_ua (vref_idle.sp)
      -
      -
-     - 0.0004
+     - 0.0003
      -
      -
      - 0.2
 
-A 1-unit group settles in 2.14 ns at sf (a one-driver bench outside the
-project benches). In that bench the native pull-up that this driver replaces
-leaked 1.4 uA a driver from vref at ff_hot with its gate at 0 V, 11 uA for
-eight, and drew 0.06 pJ a raise and drop from vdd_drv at tt, against 0.33 pJ
-for the 8-unit PMOS driver. The bank's idle current is 0.4 nA in magnitude and
-flows into vref, which the bench's figure counts as load all the same. The
-limit of 0.2 uA is the whole column's.
+A conversion raises one group of each size, 0.94 pJ a frame at tt for the
+three soft drivers and 0.35 pJ for the fast one. The bank's idle current flows into vref, which the bench's
+figure counts as load all the same. The limit of 0.2 uA is the whole
+column's.
+
+3.5 Top-plate excursion
+-----------------------
+
+No junction on a signal node may conduct. The peak bench (section 6) also
+gives the largest forward bias of any junction on a cell's top plate, on X
+or on Y, from the first frame's start to the end of the run: a p+ diffusion
+above its n-well or an n+ diffusion below its p-body, read on each device's
+own terminals. The row signal_junction_bias holds it to 0.1 V at every
+corner. At 0.1 V a junction passes e^(0.1 V / kT/q) times its leakage,
+25 times at 85 C, and the PMOS devices on the plate, whose gates sit at vdd,
+stay far below their threshold. The figures are listed below (peak bench,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Figure (peak.sp)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - Limit
+   * - signal_forward_bias_v
+     - 0.035
+     - 0.077
+     - 0.042
+     - 0.037
+     - 0.083
+     - 0.1
+   * - signal_above_supply_v
+     - 0.030
+     - 0.077
+     - 0.032
+     - 0.037
+     - 0.083
+     -
+   * - signal_below_ground_v
+     - 0.035
+     - 0.025
+     - 0.042
+     - 0.029
+     - 0.028
+     -
+
+Above vdd the worst plate is that of the 1-unit cell on X (r7 c0) at every
+corner. fs binds, where
+the PMOS pull-up is fast and the NMOS regroup switch slow. Below ground the
+worst is the top plate of cell r15 c3, which no SAR step raises, at its row
+switch's diffusion. Before the soft drivers the plate of r7 c0 stood 0.48 V
+above vdd at ff_hot and 0.36 V at ss_cold (the same bench, on the commit
+before them).
+
+Before the power-up reaches the first frame the bench holds X and Y
+floating, and they drift down to -0.17 V at ff_hot while vdd_drv decays. The
+row leaves that out: the reset of cycle 1
+sets X and Y before any frame uses them.
+
+The kick depends on how fast the bottom plate rises against the regroup
+switch. With an ideal linear ramp of the bottom plate under one cell whose
+side settles at 0.94 vdd, the plate went 0.51 V above vdd at ff_hot for a
+0.2 ns ramp, 0.12 V for 1 ns and 0.02 V for 2 ns, and at ss_cold 0.56 V,
+0.35 V and 0.18 V (a one-cell bench outside the project benches). The
+2.8 ns settling allows no ramp that slow, and in the column the sides settle
+lower than in that bench, which the figures above show.
 
 4. Phase driver
 ===============
@@ -749,8 +1130,9 @@ of this document, which leave the block alone.
      - 78
      - power_gate.sp
 
-With the changes of this document the column's standby current is 0.71 uA at
-ff_hot and vdd_drv sits at 0.73 mV in sleep (standby bench, schematic).
+With the soft bottom-plate drivers the column's standby current is 0.73 uA
+at ff_hot, against 0.73 uA on the commit before them, and vdd_drv sits at
+0.73 mV in sleep (standby bench, schematic).
 
 6. Peak terminal voltages
 =========================
@@ -835,11 +1217,12 @@ range, whatever the design does.
 benches/peak.sp runs the column bench's two frames (zero, then full scale)
 from reset and wake, with the sequencer co-simulated, and writes every node
 to peak.raw. ``python3 -m mactools.peak`` flattens the column's netlist and
-prints, for every MOSFET and MIM capacitor, the largest magnitude of V_GS,
-V_GD, V_DS and V_GB and the largest junction reverse bias against the ratings
-above. Its log
-gives the count and worst margin of each device type and names the devices
-with the highest peaks. The results at ff_hot are listed below (schematic).
+prints, for every MOSFET, MIM capacitor and poly resistor, the largest
+magnitude of V_GS, V_GD, V_DS and V_GB, the largest junction reverse bias,
+and the voltage across the plates or the ends, against the ratings above. Its
+log gives the count and worst margin of each device type and names the
+devices with the highest peaks. It also gives the forward bias of section
+3.5. The results at ff_hot are listed below (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -851,70 +1234,81 @@ with the highest peaks. The results at ff_hot are listed below (schematic).
      - Worst margin (V)
      - Worst device and quantity
    * - nfet_01v8
-     - 1075
-     - 985
-     - -0.379
-     - V_DS of XMdis in cell r7 c0 (2.33 V)
+     - 957
+     - 923
+     - -0.280
+     - V_DS of the comparator's input device (2.23 V)
+   * - nfet_01v8_lvt
+     - 170
+     - 149
+     - -0.095
+     - V_DS of XMtwin in cell r12 c2 (2.05 V)
    * - pfet_01v8
-     - 540
-     - 540
-     - -0.300
-     - V_GD of the pull-down inverter in the 1-unit X driver (2.25 V)
+     - 729
+     - 729
+     - -0.271
+     - V_GD of the comparator's precharge device (2.22 V)
    * - pfet_01v8_hvt
-     - 2
-     - 2
+     - 8
+     - 8
      - -0.120
      - V_DS of the power gate's sleep buffer (2.07 V)
    * - pfet_01v8_lvt
-     - 8
-     - 8
-     - -0.084
-     - V_GD of the 2-unit X pull-up (2.03 V)
+     - 14
+     - 14
+     - -0.078
+     - V_GD of the bypass in the 4-unit Y driver (2.03 V)
    * - nfet_g5v0d10v5
      - 560
      - 0
-     - 1.519
-     - junction of XMln in the g_row booster
+     - 1.472
+     - V_GD of XMln in the g_rst booster
    * - pfet_g5v0d10v5
      - 30
      - 0
-     - 1.524
-     - V_GD of XMlp in the g_row booster
+     - 1.472
+     - V_GD of XMlp in the g_rst booster
    * - nfet_05v0_nvt
-     - 11
+     - 18
      - 0
-     - 1.519
-     - V_GB of XMen_l in the g_row booster
+     - 1.482
+     - V_GB of XMen_l in the g_rst booster
    * - nfet_03v3_nvt
      - 5
      - 0
-     - 1.164
-     - V_GD of XMks in the g_rst booster
+     - 1.174
+     - V_GD of XMks in the g_short booster
    * - cap_mim_m3_1
      - 279
      - 0
-     - 2.979
+     - 2.978
      - a row-DAC unit
+   * - res_high_po
+     - 6
+     - 0
+     - 3.829
+     - the resistor of the 1-unit X driver
 
-peak.overstress_count is 1535 of 2510 devices and peak.worst_margin_v is
--0.379 V. Every 5 V device, native device and MIM capacitor is within its
-range, the boosted lines included. Every device over its range is a 1.8 V
-device, and nearly all of them see the supply plus switching overshoot of up
-to about 0.1 V. The largest excursion past the supply,
-peak.overstress_above_supply_v, is 0.35 V. It is on the top plate of the one
-group-1 cell on X (r7 c0), which reaches 2.33 V when the last SAR step raises
-its bottom plate with X near full scale: the bottom plate rises faster than
-the regroup switch, passing 1.7 V, lets the top plate share with X. XMdis and
-the twin device of that cell, 1.8 V devices with their drains on the top
-plate, then see 2.33 V. The same top plate reached 2.36 V with the native
-pull-up that the bottom-plate driver had before (the same bench on the commit
-before these changes). The reference cells r0 and r15 reach 2.23 V the same
-way on Y. The raise line of a small group overshoots vdd_drv by up to 0.12 V
-as it rises, which puts 2.25 V across the pull-down's inverter of the 1-unit
-driver.
+peak.overstress_count is 1823 of 2776 devices and peak.worst_margin_v is
+-0.280 V. Every 5 V device, native device, MIM capacitor and resistor is
+within its range, the boosted lines included. Every device over its range is
+a 1.8 V device that sees the 1.98 V supply, 0.03 V above the kit's range,
+and most of them see switching overshoot on top of it. The largest excursion
+past the supply, peak.overstress_above_supply_v, is 0.25 V, inside the
+comparator. The cell top plates, which a SAR raise kicked to 2.46 V before
+the soft drivers, now stay within 0.04 V of vdd at ff_hot (section 3.5). At
+tt, where the supply is 1.8 V, 37 devices are over 1.95 V, all of them by
+overshoot: a PMOS of each row DAC reaches 2.04 V from gate to drain, the
+comparator's input device 2.04 V across its drain and source, and the raise
+line of the 2-unit Y driver, which overshoots vdd_drv as it rises, puts
+2.01 V across its pull-down's inverter.
 
-The row peak_overstress (count 0 at ff_hot) is not met and stands in
-signoff/pending with this reason.
+The row peak_overstress (count 0 at ff_hot) cannot be met by this design or
+any other that uses 1.8 V devices on the 1.98 V supply, because the supply
+alone is over the range that the kit documents. Meeting it would take a 5 V
+device in place of every 1.8 V device that sees the full supply. The row
+stands in signoff/pending with its best figure, 1823 devices and a worst
+margin of -0.28 V (peak bench, ff_hot, schematic).
 
 7. Notes
 ========

@@ -29,8 +29,9 @@ XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l
 * ------------------------------------------------------------------ delay ---
 * A native sink discharges delay from vdd at a current that hardly moves over
 * the corners, and the inverter trips near the NMOS threshold, which is
-* highest where the sink is slowest. The bypass closes 1.0 ns (4 units) to
-* 1.5 ns (1 unit) after raise at tt, and within 15 % of that at every corner.
+* highest where the sink is slowest. The bypass closes 0.9 ns (4 units) to
+* 1.4 ns (1 unit) after raise at tt, at most 30 % later at ss_cold and 14 %
+* earlier at ff_hot.
 XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge into delay as raise turns it off, recharges it after the keeper is on
 XMds   delay   raise    sink     vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; small, so its channel charge hardly moves delay
 XMdk   sink    vdd_drv  vss      vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
