@@ -665,11 +665,16 @@ boot and XMwb joins the well to it. With the wells on boot, the same wake with
 ss_cold and 0.96 V at ff_hot (a run outside the project benches).
 
 The first firing from a cold start reaches the steady level within 0.5 % at
-every corner (first_level_v above). The whole column's first code after 10 us
-of sleep equals its steady code at tt, ff_hot, sf and fs, and is 1 LSB apart
-at ss_cold, where the steady frame reads 14 and the first frame after sleep
-15 for a vector of S = 1856, half an LSB from both thresholds (wake bench,
-schematic).
+every corner (first_level_v above). The header closes in cycle 14, and the
+row booster fires first, in cycle 0 of the next frame, 20 ns after vdd_drv
+starts to rise, which is the interval that first_level_v is read at. The
+whole column's first code after 10 us of sleep equals its steady code at tt,
+ff_hot, sf and fs, and is 1 LSB apart at ss_cold, where the steady frame
+reads 14 and the first frame after sleep 15 for a vector of S = 1856, half
+an LSB from both thresholds (wake bench, schematic). The wake bench at
+ss_cold on the integrated design, with the row switches in cycle 0 and the
+soft bottom-plate drivers, reads the same codes, and vdd_drv stands at
+0.07 mV before the wake.
 
 3. Bottom-plate drivers
 =======================
@@ -926,25 +931,23 @@ schematic).
      -
 
 Above vdd the worst plate is that of the 1-unit cell on X (r7 c0) at every
-corner. fs binds, where
-the PMOS pull-up is fast and the NMOS regroup switch slow. Below ground the
-worst is the top plate of cell r15 c3, which no SAR step raises, at its row
-switch's diffusion. Before the soft drivers the plate of r7 c0 stood 0.48 V
-above vdd at ff_hot and 0.36 V at ss_cold (the same bench, on the commit
-before them).
+corner. fs binds, where the PMOS pull-up is fast and the NMOS regroup switch
+slow. Below ground the worst are top plates of row 15 (c3 or c0), which no
+SAR step raises, at their row switch's diffusion. Before the soft drivers
+the plate of r7 c0 stood 0.48 V above vdd at ff_hot and 0.36 V at ss_cold
+(the same bench, on the commit before them).
 
 Before the power-up reaches the first frame the bench holds X and Y
 floating, and they drift down to -0.17 V at ff_hot while vdd_drv decays. The
-row leaves that out: the reset of cycle 1
-sets X and Y before any frame uses them.
+row leaves that out, because the reset of cycle 1 sets X and Y before any
+frame uses them.
 
 The kick depends on how fast the bottom plate rises against the regroup
 switch. With an ideal linear ramp of the bottom plate under one cell whose
 side settles at 0.94 vdd, the plate went 0.51 V above vdd at ff_hot for a
 0.2 ns ramp, 0.12 V for 1 ns and 0.02 V for 2 ns, and at ss_cold 0.56 V,
 0.35 V and 0.18 V (a one-cell bench outside the project benches). The
-2.8 ns settling allows no ramp that slow, and in the column the sides settle
-lower than in that bench, which the figures above show.
+2.8 ns settling of the lines allows no ramp that slow at ss_cold.
 
 4. Phase driver
 ===============

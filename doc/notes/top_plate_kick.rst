@@ -18,9 +18,10 @@ a small group while its side is near full scale, so the plate jumped by about
 two thirds of vref before it settled.
 
 Fix: the 1-, 2- and 4-unit groups get a soft driver (bp_driver_soft), which
-raises the line through a poly resistor and closes a bypass to vref 1.2 to
-1.6 ns later. The 8-unit groups keep the fast driver, because the first SAR
-step raises the lower side, which is never above vref then. The largest
-forward bias of a junction on a top plate, X or Y is now 0.042 V at ff_hot
-and 0.041 V at ss_cold (peak bench, schematic), and the new row
-signal_junction_bias holds it to 0.1 V at every corner.
+raises the line through a poly resistor and closes a bypass to vref 0.9 to
+1.4 ns later (tt). The 8-unit groups keep the fast driver, because the first
+SAR step raises the lower side, which is never above vref then. The largest
+forward bias of a junction on a top plate, X or Y is now 0.042 V at ff_hot,
+0.077 V at ss_cold and 0.083 V at fs, the worst corner (peak bench,
+schematic), and the row signal_junction_bias holds it to 0.1 V at every
+corner.
