@@ -687,7 +687,7 @@ n-well sits on vref and its gate is driven low to raise. At rest its gate is
 at vdd, vdd/2 above its source, so it draws no current from vref. It is
 56 um wide for the 8 units of its group. A PMOS from vref has no more gate
 drive than vref, 0.81 V at the 1.62 V corners, so the low-threshold device is
-needed (doc/notes/bp_pullup_drive.rst). The pull-down is a 1.8 V NMOS, 2 um
+needed (note "PMOS bottom-plate pull-up too weak at 1.62 V"). The pull-down is a 1.8 V NMOS, 2 um
 wide, which only ever sees vref. Two inverters from raise drive the two gates.
 The pull-down's inverter trips low, so on a rising raise the pull-down is off
 before the pull-up's gate has fallen, and on a falling raise it turns on only
@@ -697,11 +697,12 @@ The pull-up's gate inverter runs from vdd, so the pull-up stays off while
 vdd_drv is down. Every line is dropped to vss before the header opens (the
 phase drivers' outputs fall with isolation, one cycle ahead), floats there
 through sleep and does not move at wake. The pull-down's inverter stays on
-vdd_drv. With the inverter on vdd_drv the pull-up was on in sleep and held
-the lines at vref, and at wake the lines fell back to vss with both devices
+vdd_drv. With the inverter on vdd_drv the pull-up was on in sleep and held the
+lines at vref, and at wake the lines fell back to vss with both devices
 conducting for about 1 ns (0.14 mA and 75 fC on vref for an 8-unit driver at
 ff_hot, a one-driver bench outside the project benches). The wake deck at
-ff_hot was voided in that version (doc/notes/wake_time_reversal.rst).
+ff_hot was voided in that version (note "Wake deck voided by a time reversal
+in the logic shim").
 
 The fast driver raises its line in about 0.2 ns. Only the 8-unit groups use
 it. They are raised at the first SAR step, always on the lower side, which
@@ -718,30 +719,30 @@ is 0.3 ns at ff_hot and about 0.7 ns at ss_cold, where the switch has its
 source close to vdd and is nearly off. Behind the fast driver the plate of
 the 1-unit cell on X stood 0.48 V above vdd at ff_hot and 0.36 V above it at
 ss_cold, which forward biased the p+ drains of XMdisp and XMtwinp in their
-n-well at vdd (doc/notes/top_plate_kick.rst).
+n-well at vdd (note "Top plate kicked above vdd by a SAR raise").
 
 bp_driver_soft raises the line in two phases. Its pull-up, 3.5 um a unit of
 the same device, reaches the line through a p+ poly resistor (res_high_po,
-0.35 um wide, one segment a unit of 27.5 kohm at 1 unit, 25 kohm at 2 and
-20 kohm at 4). The line first rises with a time constant of 0.6 ns (4 units)
-to 0.8 ns (1 unit) at tt. A bypass PMOS of 7 um a unit, as wide as the fast
+0.35 um wide, one segment a unit of 27.5 kohm at 1 unit, 25 kohm at 2 and 20
+kohm at 4). The line first rises with a time constant of 0.6 ns (4 units) to
+0.8 ns (1 unit) at tt. A bypass PMOS of 7 um a unit, as wide as the fast
 driver's pull-up, then joins the line straight to vref and finishes the
 settling. A NAND of raise and a delayed raise drives the bypass gate, so the
 bypass opens as soon as raise falls. A minimum NMOS, gated by the pull-up's
-gate, holds the NAND's inner node at vss once raise has fallen
-(doc/notes/soft_driver_inner_node.rst).
+gate, holds the NAND's inner node at vss once raise has fallen (note "Soft
+driver's inner nodes beyond the rails").
 
-The delay is a gate capacitor (nfet_01v8, 0.6 um long, 4.65 um wide at 1
-unit down to 2.4 um at 4) that a native NMOS (nfet_05v0_nvt, 0.84 um by 4 um,
-gate at vdd_drv) discharges from vdd through a 1 um switch, and an inverter
-whose NMOS is the stronger,
-so it trips near the NMOS threshold. The inverter's PMOS is high-Vt, because
-its gate sits at vdd through sleep (doc/notes/soft_driver_sleep_leak.rst). The native's current hardly moves over
-the corners, and the trip point is highest where the devices are slowest,
-which keeps the bypass close to the same time at every corner. It closes
-0.93 ns after raise at 4 units, 1.23 ns at 2 and 1.37 ns at 1 at tt, 9 % to
-14 % earlier at ff_hot and 26 % to 30 % later at ss_cold (a one-line bench
-outside the project benches).
+The delay is a gate capacitor (nfet_01v8, 0.6 um long, 4.65 um wide at 1 unit
+down to 2.4 um at 4) that a native NMOS (nfet_05v0_nvt, 0.84 um by 4 um, gate
+at vdd_drv) discharges from vdd through a 1 um switch, and an inverter whose
+NMOS is the stronger, so it trips near the NMOS threshold. The inverter's PMOS
+is high-Vt, because its gate sits at vdd through sleep (note "Soft driver's
+delay inverter leaked in sleep"). The native's current hardly moves over the
+corners, and the trip point is highest where the devices are slowest, which
+narrows the spread of the bypass time over the corners. It closes 0.93 ns
+after raise at 4 units, 1.23 ns at 2 and 1.37 ns at 1 at tt, 9 % to 14 %
+earlier at ff_hot and 26 % to 30 % later at ss_cold (a one-line bench outside
+the project benches).
 
 The resistor carries up to 50 uA at 4 units, 140 uA a um of its width, for
 about 0.2 ns at the start of a raise. That is inside the kit's range for the
