@@ -19,7 +19,7 @@ set MIM_W    3.5     ;# cap_mim_m3_1 unit
 
 # Top-plate copies on each column line; must equal BALANCE_COPIES in
 # mactools/array_netlist.py, which the unit tests check.
-set BALANCE_COPIES 35
+set BALANCE_COPIES 29
 
 # ---------------------------------------------------------------- floorplan
 set PX 6.72             ;# cell pitch along a row
@@ -51,9 +51,12 @@ set X_TWIN  3.835
 set X_DIS   4.275
 set X_CLAMP 4.84
 # metal2 tracks other than the bundle; bl sits in the left neighbour's last slot
-# 0.36 um apart, so that a via2 on one clears the next
+# 0.36 um apart, so that a via2 on one clears the next. The column line keeps
+# a vss or rref track and an empty slot between itself and the neighbour's bl,
+# which moves during weight writes while the line floats.
 set SLOT {blb 2.635 vss_ref 2.635 bpy0 2.995 bpy1 3.355 bpy2 3.715 bpy3 4.075
-          bp 4.435 vss 5.155 rref 5.155 col 5.515 bl -0.845}
+          bp 4.435 col 4.795 vss 5.155 rref 5.155 bl -0.845}
+set COL_TOP 5.515       ;# column line above the array, at its reset and balance
 
 # Cell y positions from the gate channel (0) to the shared n-well edge (PY).
 set Y5    0.6           ;# bottom of the 5 V diffusions
@@ -189,7 +192,7 @@ hli $y_mid 4.4725 4.93
 vli 4.5575 [expr {$y_mid - 0.085}] [expr {$YN + 0.1}]
 # column source to its track
 mcon 5.435 $yc5
-hm1 $yc5 5.29 5.645 0.115
+hm1 $yc5 [expr {[dict get $SLOT col] - 0.16}] 5.645 0.115
 via1 [dict get $SLOT col] $yc5
 
 # mul gate up to the g_mul line; the array adds the contact to the line
@@ -494,7 +497,9 @@ foreach column $COLUMNS {
     }
     foreach {slot port} $tracks {
         set x [dict get $SLOT $slot]
-        vm2 $x [expr {$YB - $EXT}] [expr {$YT + $EXT}]
+        # vss and rref stop short of the column line's jog
+        set top [expr {$slot in {vss rref} ? $YT + $EXT - 0.4 : $YT + $EXT}]
+        vm2 $x [expr {$YB - $EXT}] $top
         if {$port ne ""} {
             port_on $port m2 [expr {$x - 0.07}] [expr {$YB - $EXT}] [expr {$x + 0.07}] [expr {$YB - $EXT + 0.4}]
         }
@@ -504,6 +509,7 @@ foreach column $COLUMNS {
         if {[dict exists $tracks $slot]} { via1 [dict get $SLOT $slot] $Y_MID }
     }
     vm2 [dict get $SLOT col] [expr {$YB - $EXT}] [expr {$YT + $EXT}]
+    hm2 [expr {$YT + $EXT}] [expr {[dict get $SLOT col] - 0.07}] [expr {$COL_TOP + 0.07}]
     incr column_index
 }
 # the column line at the right edge gets the left neighbour's bl track of the others
@@ -577,7 +583,7 @@ port_on vref m3 $xa [expr {$yV - 0.2}] [expr {$xa + 0.4}] [expr {$yV + 0.2}]
 set yR [expr {$YT + 3.3}]
 set yG [expr {$yR + $W_RST / 2 + 0.45}]
 frame 0 0 0
-hm1 $yG [expr {$xG - 0.2}] [expr {4 * $PX + [dict get $SLOT col] + 0.6}] 0.115
+hm1 $yG [expr {$xG - 0.2}] [expr {4 * $PX + $COL_TOP + 0.6}] 0.115
 vm2 $xG [expr {$MIRROR - $yG}] [expr {$yG + 0.2}] 0.2
 via1 $xG $yG
 port_on g_rst m2 [expr {$xG - 0.2}] [expr {$MIRROR - $yG - 0.2}] [expr {$xG + 0.2}] [expr {$MIRROR - $yG + 0.2}]
@@ -585,8 +591,8 @@ set X_BAL {vss 0.3 vdd 0.7 twin 4.795 line 5.515}
 for {set c 0} {$c < 5} {incr c} {
     set x0 [expr {$c * $PX}]
     frame $x0 0 0
-    set xc [dict get $SLOT col]
-    vm2 $xc [expr {$YT + $EXT}] $yR
+    set xc $COL_TOP
+    vm2 $xc [expr {$YT + $EXT - 0.07}] $yR
     # reset
     set xr [expr {$xc + 0.395}]
     place dev_rst $xr $yR

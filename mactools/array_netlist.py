@@ -34,7 +34,7 @@ REFERENCE_DUMMY_ROW = 8
 # column bench on the extracted array, whose plates carry their wiring; one
 # copy moves the gain by about 0.6 %. layout/mac_array.tcl draws the same
 # count.
-BALANCE_COPIES = 35
+BALANCE_COPIES = 29
 CELL_NETLIST = Path(__file__).resolve().parent.parent / "spice" / "mac_cell.sp"
 SHARE_LEVELS = {
     "top": "line", "twin": "twin", "vdd": "vdd", "vss": "vss",

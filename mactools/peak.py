@@ -93,10 +93,35 @@ def logical_lines(text):
     return [line.lower() for line in lines]
 
 
-def parse_netlist(paths):
-    """Subcircuits and top-level instances of the given files."""
-    subckts, top, current = {}, [], None
+def with_includes(paths):
+    """The given files, each followed by the files that it includes by a relative path.
+
+    Absolute includes are the kit's model files, which hold no subcircuit of
+    the column and are not read.
+    """
+    files = []
+
+    def visit(path):
+        path = Path(path)
+        if path in files:
+            return
+        files.append(path)
+        for line in logical_lines(path.read_text()):
+            words = line.split()
+            if words[0] == ".include" and len(words) > 1:
+                target = Path(words[1].strip("'\""))
+                if not target.is_absolute():
+                    visit(path.parent / target)
+
     for path in paths:
+        visit(path)
+    return files
+
+
+def parse_netlist(paths):
+    """Subcircuits and top-level instances of the given files and their relative includes."""
+    subckts, top, current = {}, [], None
+    for path in with_includes(paths):
         text = Path(path).read_text()
         for line in logical_lines(text):
             words = line.split()
@@ -296,7 +321,9 @@ def summary(rows, over, worst, supply):
 # it falls below its p-body. Only drains and sources count: a gate on a signal
 # node has no junction.
 
-SIGNAL_NODES = ("xcolumn.xarray.*.top", "xcolumn.xs", "xcolumn.ys")
+# The schematic array names a cell's top plate xr0c0.top, the extracted one
+# xr0c0_top; each entry is a set of alternatives of which one must match.
+SIGNAL_NODES = (("xcolumn.xarray.*.top", "xcolumn.xarray.*_top"), ("xcolumn.xs",), ("xcolumn.ys",))
 
 
 def frame_start(voltages, time, node, supply):
@@ -311,10 +338,13 @@ def frame_start(voltages, time, node, supply):
 
 def signal_nodes(voltages, patterns):
     nodes = []
-    for pattern in patterns:
-        found = sorted(name for name in voltages if fnmatch.fnmatchcase(name, pattern.lower()))
+    for alternatives in patterns:
+        if isinstance(alternatives, str):
+            alternatives = (alternatives,)
+        found = sorted(name for name in voltages
+                       if any(fnmatch.fnmatchcase(name, pattern.lower()) for pattern in alternatives))
         if not found:
-            raise PeakError(f"no node of the raw file matches the signal pattern {pattern}")
+            raise PeakError(f"no node of the raw file matches the signal pattern {' or '.join(alternatives)}")
         nodes += [name for name in found if name not in nodes]
     return nodes
 
@@ -353,11 +383,15 @@ def main(argv=None):
                         help="signal node or glob pattern (default: the column's top plates, X and Y)")
     parser.add_argument("--frame-node", default="drv_ph",
                         help="node whose first rise to half the supply starts the first frame")
-    parser.add_argument("netlist", nargs="*", help="SPICE files (default spice/*.sp and the column bench)")
+    parser.add_argument("netlist", nargs="*",
+                        help="SPICE files (default the deck run.sp beside the raw file, "
+                             "else spice/*.sp and the column bench)")
     args = parser.parse_args(argv)
     raw = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "peak.raw"
-    files = args.netlist or sorted(str(path) for path in (ROOT / "spice").glob("*.sp")) + [
-        str(ROOT / "benches" / "column_bench.inc")]
+    # the deck that ran holds the array as simulated, extracted or schematic
+    deck = raw.parent / "run.sp"
+    files = args.netlist or ([str(deck)] if deck.exists() else sorted(
+        str(path) for path in (ROOT / "spice").glob("*.sp")) + [str(ROOT / "benches" / "column_bench.inc")])
     try:
         subckts, top = parse_netlist(files)
         devices = flatten(subckts, top, args.instance.lower())

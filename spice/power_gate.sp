@@ -12,7 +12,7 @@ XMb2p  gate     sleep_b  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 a
 
 * header
 * The hvt device leaks about 7000 times less than pfet_01v8 at ff_hot.
-XMhead vdd_drv  gate     vdd   vdd   sky130_fd_pr__pfet_01v8_hvt w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=60 ; 600 um, 8.3 ohm at ss_cold, 10 pC draw recovered to 0.3 mV in 5 ns
+XMhead vdd_drv  gate     vdd   vdd   sky130_fd_pr__pfet_01v8_hvt w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=80 ; 800 um, 6.2 ohm at ss_cold, the rail within 3 mV of vdd as the row drivers stop
 
 * sleep pull-down
 XMpd   vdd_drv  gate     vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; weak, about 1 kohm, vdd_drv below 0.2 V well within 1 us

@@ -209,3 +209,39 @@ def test_node_names_match_ngspice(tmp_path, capsys):
     assert code == 0
     assert "overstress_count = 1" in out
     assert "worst_margin_v = -0.35" in out
+
+
+# ------------------------------------------------------------ deck of the run
+
+def run_folder(tmp_path, include):
+    """A run folder whose deck includes the block's subcircuits by a relative path."""
+    block = BLOCK.read_text()
+    cells = block[block.index(".subckt inner"):block.index("Vvdd")]
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "run.sp").write_text(f"* run\n.include {include}\n.include /nokit/models.spice\n"
+                                     "Xtop d g b top rend vdd 0 block\n.end\n")
+
+
+def test_deck_beside_the_raw_file_is_read(tmp_path, capsys):
+    run_folder(tmp_path, "cells.spice")
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **QUIET, "d": [0.0, 2.2, 0.5]})
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL]) == 0
+    out = capsys.readouterr().out
+    assert "devices = 4" in out and "overstress_count = 1" in out
+
+
+def test_missing_include_of_the_deck_fails(tmp_path, capsys):
+    run_folder(tmp_path, "absent.spice")
+    raw = write_raw(tmp_path / "peak.raw", {"vdd": 1.8, "drv_ph": 1.8, **QUIET})
+    assert peak.main(["--raw", str(raw), "--instance", "xtop", *SIGNAL]) == 1
+
+
+@pytest.mark.parametrize("name", ["xcolumn.xarray.xr0c0.top", "xcolumn.xarray.xr0c0_top"])
+def test_top_plates_named_either_way(name):
+    voltages = {name: 0, "xcolumn.xs": 0, "xcolumn.ys": 0, "xcolumn.xarray.xr0c0_mid": 0}
+    assert peak.signal_nodes(voltages, peak.SIGNAL_NODES) == [name, "xcolumn.xs", "xcolumn.ys"]
+
+
+def test_no_top_plate_fails():
+    with pytest.raises(peak.PeakError):
+        peak.signal_nodes({"xcolumn.xs": 0, "xcolumn.ys": 0}, peak.SIGNAL_NODES)
