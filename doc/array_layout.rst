@@ -129,14 +129,14 @@ of 0 V to 3.42 V, with source and drain at 0.9 V, divided by the swing
      - Total (fF)
      - Largest parts of the wiring
    * - g_row
-     - 88.2
+     - 88.0
      - 65.3
-     - 153.5
+     - 153.3
      - 38.1 fF to vss, 15.5 to g_grp, 10.1 to g_col
    * - g_col
-     - 87.1
+     - 86.7
      - 65.3
-     - 152.4
+     - 152.0
      - 36.9 fF to vss, 15.2 to g_grp, 10.1 to g_row
    * - g_grp
      - 74.3
@@ -144,7 +144,7 @@ of 0 V to 3.42 V, with source and drain at 0.9 V, divided by the swing
      - 139.6
      - 30.2 fF to vss, 15.5 to g_row, 15.2 to g_col
    * - g_mul
-     - 189.3
+     - 189.5
      - not boosted
      -
      - 58.8 fF to vss, 51.2 to the row lines, 49.1 to the word lines
@@ -179,8 +179,9 @@ listed below with the place where each port is labelled in the top cell.
      - metal1 across the column-line resets, metal2 strap left of the array
      - strap
    * - col0 to col3, colr
-     - metal2 along each column, on to the reset and balance above the
-       array
+     - metal2 along each column, two slots from the bl track of the column
+       to its right with a vss track between them, then a jog above the
+       array to the reset and balance
      - none (inner nets)
    * - bl0 to bl3, blb0 to blb3
      - metal2 along each bit column
@@ -234,7 +235,7 @@ balance is the top plate of a weight-1 cell without its unit, drawn
 static level and the copies' twin node shared. Each device of the copy is a
 finger of a strip of its own kind, and the strips are stacked up the column
 within its pitch, sharing their straps where the nets agree. The strips of
-one column line are listed below for 35 copies.
+one column line are listed below for 29 copies.
 
 .. list-table::
    :header-rows: 1
@@ -245,19 +246,19 @@ one column line are listed below for 35 copies.
      - Fingers a strip
      - Strips
    * - row, column and regroup switches (5 V, 0.6/0.5)
-     - 105
+     - 87
      - 6
-     - 18
+     - 15
    * - twin's copy of the mul device (5 V, 0.83/0.5)
-     - 35
+     - 29
      - 6
-     - 6
+     - 5
    * - tw18, dis and twin (1.8 V, 0.42/0.15)
-     - 3 x 35
+     - 3 x 29
      - 12
      - 9
    * - disp, twinp (PMOS, 0.42/0.15)
-     - 2 x 35
+     - 2 x 29
      - 12
      - 6
 
@@ -269,8 +270,8 @@ the same.
 
 The count is set on the extracted array with the column bench, because each
 drawn top plate carries about 4.3 fF of wiring that the schematic cell does
-not. One copy moves the column gain by about 0.6 % at tt. The gain error
-with 34, 35 and 36 copies is listed below.
+not. One copy moves the column gain by about 0.5 % at tt. The gain error
+with 29, 30 and 35 copies, on the array as now drawn, is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -279,15 +280,15 @@ with 34, 35 and 36 copies is listed below.
    * - Copies
      - Gain error at tt
      - Run
-   * - 34
-     - +0.77 %
+   * - 29
+     - -0.07 %
+     - ``column``, tt, extracted array
+   * - 30
+     - -0.49 %
      - ``column``, tt, extracted array
    * - 35
-     - +0.14 %
+     - -3.24 %
      - ``column``, tt, extracted array
-   * - 36
-     - about -0.5 %
-     - from the slope, not simulated
 
 8. Bit-line periphery
 =====================
@@ -344,15 +345,15 @@ signoff/mac_array.toml``).
      - Area (um²)
    * - mac_array
      - 52.34
-     - 217.34
-     - 11375.6
+     - 211.18
+     - 11053.2
    * - bitline, one instance
      - 6.8
      - 10.6
      - 72.1
 
 Of the array's height, the units and their ring take 142.2 um. The X trunk,
-the column-line resets and the balance add 70.9 um above it, about 66 um of
+the column-line resets and the balance add 64.7 um above it, about 60 um of
 which is the balance, and the Y trunk and the port ends 4.25 um below.
 
 10. Extracted capacitance
@@ -376,8 +377,8 @@ are in the device models and not in these figures.
      - 171.8
      - C_X is 0.03 % below C_Y
    * - col0 to col3, colr
-     - 69.8 to 70.8
-     - 14.5 fF of it to the bit line, or to vdd in the reference column
+     - 68.0 to 68.8
+     - 0.2 fF of it to a bit line
    * - g_row, g_col, g_grp, g_mul
      - see section 4
      -
@@ -385,8 +386,8 @@ are in the device models and not in these figures.
      - 30.2
      - 27.0 fF of it to vss
    * - rref
-     - 39.1
-     - 15.1 fF of it to colr, 9.5 fF to bpy0 to bpy3
+     - 46.5
+     - 15.4 fF of it to colr, 16.2 fF to bpy2 and bpy3, none to a bit line
    * - row0 to row15
      - 9.1 each
      - 3.2 fF of it to g_mul

@@ -6,7 +6,9 @@ Design review of the MAC column
 ========
 
 The plan of the column was reviewed before design from the specification and
-the plan alone. A second review of the plan added cases C1 to C3. Each
+the plan alone. A second review of the plan added cases C1 to C3, a review
+of the column as built added A1 to A8, and a review of the phase timing
+that moved the row drive into cycle 0 added T1 to T3. Each
 finding is kept below with its failing case, its severity, the fix taken and
 the test or run that covers it. Results quoted here name the run that made
 them; all are from schematic simulation unless marked otherwise.
@@ -49,19 +51,19 @@ The table lists every finding and where it is covered.
      - One NMOS type for every mid-rail switch, row switches open into the
        large row side, the discharge switch injects what the row switch
        leaves on a cell, and the reference column repeats every opening.
-     - bench ``injection``; injection over corners comes with the corners
-       work
+     - row ``injection_mismatch`` (bench ``injection``) at all five
+       corners: 0.044 to 0.092 LSB against 0.1 LSB, schematic cells
    * - R4
      - A header sized only for wake lets the gated rail collapse during the
        DAC phase.
      - critical
      - Header of at most 90 ohm at ss_cold with decoupling.
-     - bench ``power_gate``: 8.3 ohm at ss_cold. A copy of the ``column``
-       bench (zero vector, then full scale) with two measures added read
-       vdd_drv 0.5 mV (tt) and 1.7 mV (ss_cold) below vdd at the end of the
-       DAC phase, and a 63 mV and 49 mV dip during it. That copy is not
-       committed; the row comes with the corners work and stands in
-       signoff/pending
+     - row ``header_resistance`` (bench ``power_gate``) at ss_cold, and
+       row ``gated_rail_droop`` (bench ``column``, zero vector then full
+       scale, vdd less vdd_drv as the row drivers stop) at all five corners.
+       With the array drawn, a 600 um header left 3.38 mV at ss_cold against
+       3 mV; the header is now 800 um and the rail 1.98 mV below vdd there
+       (``column``, ss_cold, extracted array)
    * - R5
      - The cell's top-plate parasitic raises the gain and the column line
        lowers it.
@@ -107,8 +109,11 @@ The table lists every finding and where it is covered.
      - A gate at node plus vdd puts up to 2 vdd across 1.8 V oxide.
      - major
      - Every device touching a boosted node is a 5 V device.
-     - the peak-voltage bench is not built yet and stands in
-       signoff/pending
+     - row ``peak_overstress`` (bench ``peak``, ``mactools.peak``) at
+       ff_hot against the ratings of the SkyWater SKY130 PDK documentation,
+       Device Details. It stays unmet in signoff/pending: the kit rates its
+       1.8 V devices to 1.95 V, below the specification's 1.98 V supply, so
+       devices on vdd are over it whatever the design
    * - C3
      - Holding Y at vref until its group switches close erases the injection
        that should cancel X's.
@@ -117,6 +122,93 @@ The table lists every finding and where it is covered.
        cells join a floating Y in cycle 5.
      - bench ``mac`` at tt; the reference cells also open their row switches
        into a floating line of a signal row's impedance
+   * - A1
+     - The SAR's unit step was counted smaller on X's range (0.23 to 0.81 V)
+       than on Y's (0.84 to 1.45 V), 4.7 % apart at tt and 5.4 % at ss_cold,
+       because the junctions on the top plates, X and Y shrink with reverse
+       bias.
+     - critical
+     - Flat top plate: the nodes that join it are held by low-Vt NMOS and
+       PMOS pairs, diffusions on the plate shared; Y carries X's switch and
+       wire load; Y is drawn as the mirror of X and the reference cells sit
+       in the common-centroid block.
+     - row ``step_difference`` (bench ``column``) at all five corners within
+       0.6 %; extracted C_X and C_Y 0.03 % apart (``mactools.extracted``)
+   * - A2
+     - Column gain over the corners ran from -3.15 % (ss_cold) to +1.56 %
+       (ff_hot) and the offset from -0.20 to +0.45 LSB.
+     - critical
+     - Each column line carries copies of a weight-1 top plate without its
+       unit, the same devices in their frame states, so the line's load is
+       a ratio of like elements; the count is set on the extracted array.
+     - rows ``column_gain`` and ``column_offset`` at all five corners; both
+       stay in signoff/pending with their best figures (doc/column.rst,
+       section 6)
+   * - A3
+     - The reference row line's switch XMrref has no counterpart on a signal
+       row and leaves Y 6.5 to 20 mV low when drv falls.
+     - major
+     - A native of half its width on rref, gated by the complement of drv,
+       takes the charge back.
+     - row ``column_offset``; note "Reference row line left low by its own
+       switch"
+   * - A4
+     - The energy with drawn gate lines reaches 25.1 to 27.2 pJ against
+       25 pJ; 17 pJ is spent at zero input.
+     - critical
+     - g_mul is driven from a phase driver, not boosted; gate-line and X, Y
+       wiring is taken from the drawn array; energy by domain in the column
+       datasheet, section 7.
+     - row ``energy`` on the extracted array; unmet (26.88 pJ at tt) and in
+       signoff/pending
+   * - A5
+     - On wake at ss_cold the boot node falls 1.12 V below vdd_drv and
+       forward-biases the booster's p+ junction in its n-well.
+     - major
+     - The booster wells are held at vdd and join boot only while the
+       booster fires.
+     - row ``boot_well_forward_bias`` at all five corners: 0.149 to 0.276 V
+       against 0.3 V, schematic
+   * - A6
+     - Native bottom-plate pull-ups leak 1.4 uA each from vref at ff_hot.
+     - major
+     - PMOS pull-ups, off with their gate at vdd; soft drivers for the 1-,
+       2- and 4-unit groups.
+     - row ``vref_idle_current`` at ff_hot, against 0.2 uA
+   * - A7
+     - Extracted corners beside the schematic ones would add at least
+       62 CPU-minutes.
+     - major
+     - The extracted array replaces the schematic in the column's sign-off
+       configuration through its layout key; ``make signoff`` prints the
+       run's wall time and CPU minutes.
+     - the CI log; README, run time
+   * - A8
+     - The code error accepted both neighbours at a tie, so a tie could
+       read 2 LSB away and count as 1.
+     - major
+     - ``mactools.metrics`` takes the distance from D = floor(S / 128) + 1
+       and nothing else.
+     - tests/test_metrics.py (a tie read one low is 1 LSB, two low is 2)
+   * - T1
+     - With the resets in cycle 0, the fall of drv at the end of the row
+       drive kicked the floating column lines, X and Y.
+     - major
+     - The resets act in cycle 1, after the row drive.
+     - rows ``column_offset`` and ``code_error``
+   * - T2
+     - Comments and documents still gave the old phase table after the
+       timing change.
+     - minor
+     - The column netlist's comments and the column datasheet's timing
+       table were rewritten; this table's R1 text keeps the plan's wording.
+     - reading of spice/mac_column.sp and doc/column.rst, section 4
+   * - T3
+     - A trapezoidal run with ``xtrtol`` raised lost a comparator decision
+       at ss_cold.
+     - major
+     - Gear integration in every run.
+     - note "Comparator decision lost to the step"
 
 3. Cases found during design
 ============================
@@ -148,3 +240,54 @@ Design runs found the cases below, each with a short note in doc/notes.
      - Leaner boosters returning charge, native bottom-plate pull-ups,
        phase drivers sized to their loads.
      - energy.rst
+   * - The column-line balance was set on schematic cells and read +10.2 % of gain on the first extracted array.
+     - The count is set on the extracted array (29 copies).
+     - balance_count.rst
+   * - Booster wells sagged in sleep and forward-biased on wake.
+     - The idle NOR and kick-enable NAND run from vdd; the well joins boot only while the booster fires.
+     - boot_well_sleep.rst, boot_well_join.rst
+   * - The PMOS bottom-plate pull-up was too weak at 1.62 V.
+     - pfet_01v8_lvt at 0.35 um, 56 um for 8 units.
+     - bp_pullup_drive.rst
+   * - A trapezoidal run lost a comparator decision at ss_cold.
+     - Gear integration in every run.
+     - comparator_timestep.rst
+   * - The peak deck simulated twice.
+     - ``quit`` after ``write``.
+     - control_rerun.rst
+   * - The bit lines coupled 14.5 fF into three column lines on the drawn array, -0.43 LSB of offset and 3 LSB of code error at fs.
+     - Column lines two slots from the neighbouring bit line.
+     - extracted_offset.rst
+   * - The first drawn gate lines carried 110 to 118 fF of wiring.
+     - Shared gate channels for mirrored rows; lines on metal4.
+     - gate_line_load.rst, gate_line_metal4.rst
+   * - The first top plate lost its twin node above mid-rail.
+     - Low-Vt NMOS and PMOS pairs on the plate.
+     - plate_capacitance.rst
+   * - The memory bench could not find the reference bits in the extracted netlist.
+     - Labels on each reference cell's q and qb.
+     - reference_bit_names.rst
+   * - The reference row line was left low by its own switch.
+     - Half-width native dummy on the complement of drv.
+     - reference_line.rst
+   * - The row was not settled when the row switches opened, at ss_cold and when slow and hot.
+     - Row drive in cycle 0, short from cycle 1.
+     - row_settling.rst, row_short_settling.rst
+   * - The soft driver's inner nodes passed the rails, and its delay inverter leaked in sleep.
+     - Keeper on the NAND's inner node; high-Vt PMOS in the inverter.
+     - soft_driver_inner_node.rst, soft_driver_sleep_leak.rst
+   * - A multiplier on a subcircuit call was ignored.
+     - m on each device line of the balance.
+     - subcircuit_multiplier.rst
+   * - A SAR raise kicked a top plate above vdd.
+     - Soft drivers for the 1-, 2- and 4-unit groups.
+     - top_plate_kick.rst
+   * - The top-plate landing beside the unit broke the kit's metal3 rule.
+     - Landing above the unit on a metal4 strap.
+     - top_plate_landing.rst
+   * - The wake deck was voided by a time reversal in the logic shim.
+     - The pull-up's gate inverter runs from vdd.
+     - wake_time_reversal.rst
+   * - X and Y were unequal on the first drawn array, and the column lines coupled into Y.
+     - Mirrored trunks, stubs in all five columns, vss shields beside X and Y.
+     - xy_balance.rst, y_column_coupling.rst

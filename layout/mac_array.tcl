@@ -53,9 +53,10 @@ set X_CLAMP 4.84
 # metal2 tracks other than the bundle; bl sits in the left neighbour's last slot
 # 0.36 um apart, so that a via2 on one clears the next. The column line keeps
 # a vss or rref track and an empty slot between itself and the neighbour's bl,
-# which moves during weight writes while the line floats.
+# which moves during weight writes while the line floats. rref, which floats
+# from the end of the row drive, keeps the same distance.
 set SLOT {blb 2.635 vss_ref 2.635 bpy0 2.995 bpy1 3.355 bpy2 3.715 bpy3 4.075
-          bp 4.435 col 4.795 vss 5.155 rref 5.155 bl -0.845}
+          bp 4.435 rref 4.435 col 4.795 vss 5.155 bl -0.845}
 set COL_TOP 5.515       ;# column line above the array, at its reset and balance
 
 # Cell y positions from the gate channel (0) to the shared n-well edge (PY).
@@ -490,7 +491,7 @@ foreach column $COLUMNS {
     # shields to vss at the array centre
     foreach net {sx sy} { via1 [dict get $BUNDLE $net] $Y_MID }
     if {$column eq "ref"} {
-        set tracks {vss_ref "" bpy0 bpy0 bpy1 bpy1 bpy2 bpy2 bpy3 bpy3 rref rref bl ""}
+        set tracks {vss_ref "" bpy0 bpy0 bpy1 bpy1 bpy2 bpy2 bpy3 bpy3 rref rref vss "" bl ""}
         set X_REF_BL [expr {$x0 + [dict get $SLOT bl]}]
     } else {
         set tracks [list blb blb$column bp bpx$column vss "" bl bl$column]

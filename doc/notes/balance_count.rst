@@ -21,7 +21,8 @@ and 35 read +0.14 %, so the count is 35. The share bench, which builds the
 line from schematic cells, then reads the line as over-balanced (-9.4 % at
 tt).
 
-After the column lines moved off the bit lines (doc/notes/extracted_offset.rst),
+After the column lines moved off the bit lines (note "Offset of the column on
+the drawn array"),
 the kick that the bit lines had put on the lines in the zero frame was gone,
 and 35 copies read -3.24 % at tt. 30 copies then read -0.49 % and 29 read
 -0.07 %, so the count is now 29 (``column``, tt, extracted array, run with

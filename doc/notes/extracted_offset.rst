@@ -23,11 +23,15 @@ left +0.07 LSB of offset.
 
 Fix: the column line now runs on a track of its own two slots from the
 neighbour's bl, with the cell's vss or rref track between them, and jogs to
-its reset above the array. The extracted coupling of each column line to a
-bit line fell from 14.5 fF to 0.2 fF, and the column bench on the
+its reset above the array. In the reference column rref, which floats with
+the reference cells from the end of the row drive to the row switches'
+opening, then lay 0.72 um from the neighbour's bl with 8.9 fF to it, so it
+moved to the far side of the column line, where it carries no bit-line
+coupling. The extracted coupling of each column line to a bit line fell
+from 14.5 fF to 0.2 fF, and the column bench on the
 extracted array read an offset of -0.09 LSB at tt, -0.18 LSB at ss_cold and
 -0.13 LSB at fs with the same 35 copies. The balance count was then set
-again (doc/notes/balance_count.rst).
+again (note "Column-line balance set on schematics").
 
 The cell's top-plate riser still lies 0.35 um from the neighbour's bl and
 carries 0.63 fF to it. While the rows share, from the end of the row drive
