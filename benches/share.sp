@@ -13,6 +13,9 @@ share bench: gain of one bit column from its row level to the charge it regroups
 * a cell has in the array. Gate lines are ramps behind 300 ohm, as from the
 * boosters.
 .include $ROOT/spice/mac_array.sp
+* Wiring of the drawn array, from its extracted netlist (mactools.extracted:
+* col0 68.4 fF, xr5c1_top 4.35 fF, xr5c1_twin 1.10 fF).
+.param col_wire=68.4f top_wire=4.35f twin_wire=1.10f
 
 .param boost={1.9*vdd}
 .param fall=1.25n
@@ -63,6 +66,40 @@ Xc14 row col sense vss vdd bl blb g_row g_col g_grp g_mul vdd vss mac_cell
 Xc15 row col sense vss vdd bl blb g_row g_col g_grp g_mul vdd vss mac_cell
 Xline col g_rst vref vdd vss column_line
 Crow row vss 1.52p ; 16 cells x 95 fF of row side
+* wiring of the drawn column line, top plates and twin nodes
+Cwire_col col vss {col_wire}
+Cwire_top0 xc0.top vss {top_wire}
+Cwire_top1 xc1.top vss {top_wire}
+Cwire_top2 xc2.top vss {top_wire}
+Cwire_top3 xc3.top vss {top_wire}
+Cwire_top4 xc4.top vss {top_wire}
+Cwire_top5 xc5.top vss {top_wire}
+Cwire_top6 xc6.top vss {top_wire}
+Cwire_top7 xc7.top vss {top_wire}
+Cwire_top8 xc8.top vss {top_wire}
+Cwire_top9 xc9.top vss {top_wire}
+Cwire_top10 xc10.top vss {top_wire}
+Cwire_top11 xc11.top vss {top_wire}
+Cwire_top12 xc12.top vss {top_wire}
+Cwire_top13 xc13.top vss {top_wire}
+Cwire_top14 xc14.top vss {top_wire}
+Cwire_top15 xc15.top vss {top_wire}
+Cwire_twin0 xc0.twin vss {twin_wire}
+Cwire_twin1 xc1.twin vss {twin_wire}
+Cwire_twin2 xc2.twin vss {twin_wire}
+Cwire_twin3 xc3.twin vss {twin_wire}
+Cwire_twin4 xc4.twin vss {twin_wire}
+Cwire_twin5 xc5.twin vss {twin_wire}
+Cwire_twin6 xc6.twin vss {twin_wire}
+Cwire_twin7 xc7.twin vss {twin_wire}
+Cwire_twin8 xc8.twin vss {twin_wire}
+Cwire_twin9 xc9.twin vss {twin_wire}
+Cwire_twin10 xc10.twin vss {twin_wire}
+Cwire_twin11 xc11.twin vss {twin_wire}
+Cwire_twin12 xc12.twin vss {twin_wire}
+Cwire_twin13 xc13.twin vss {twin_wire}
+Cwire_twin14 xc14.twin vss {twin_wire}
+Cwire_twin15 xc15.twin vss {twin_wire}
 .ends bit_column
 
 * ------------------------------------------------------------ columns
@@ -90,6 +127,8 @@ Vsense_unit sense_unit 0 {vref}
 Vbp_unit bp_unit 0 pwl(0 0 45n 0 45.5n {vref})
 Xunit row_unit col_unit sense_unit bp_unit vdd bl_one blb_one g_row 0 g_grp 0 vdd 0 mac_cell
 Crow_unit row_unit 0 95f
+Cwire_unit_top xunit.top 0 {top_wire}
+Cwire_unit_twin xunit.twin 0 {twin_wire}
 Ccol_unit col_unit 0 500f
 .ic v(row_unit)={vref} v(xunit.top)={vref} v(col_unit)={vref}
 
