@@ -10,7 +10,9 @@ TEMP    ?=
 SLEEP   ?= 10u
 BUILD   := build
 
-RUN      = $(PYTHON) -m mactools.ngrun --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+MINUTES ?= 90
+RUN      = $(PYTHON) -m mactools.ngrun --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) \
+           --minutes $(MINUTES) --swap spice/mac_array.sp=$(abspath $(EXTRACTED))
 SEQ_VVP  = $(BUILD)/rtl/mac_sequencer.vvp
 LAYOUT   = $(BUILD)/layout/mac_array.gds
 BITLINE  = $(BUILD)/layout/bitline.gds
@@ -49,20 +51,20 @@ generated:
 	$(PYTHON) -m mactools.memory_stimulus --out benches/memory_stimulus.inc
 
 # ------------------------------------------------------------ column runs
-mac: setup rtl
+mac: setup rtl $(EXTRACTED)
 	mkdir -p $(BUILD)/mac
 	$(PYTHON) -m mactools.stimulus $(VEC) --out $(BUILD)/mac/stimulus.inc
 	$(RUN) benches/mac.sp --dir $(BUILD)/mac/$(CORNER) \
 	    --swap benches/mac_stimulus.inc=$(BUILD)/mac/stimulus.inc
 	$(PYTHON) -m mactools.mac_report $(VEC) --log $(BUILD)/mac/$(CORNER)/run.log --table
 
-energy: setup rtl
+energy: setup rtl $(EXTRACTED)
 	$(PYTHON) -m mactools.energy_domains split --out $(BUILD)/energy/mac_column.sp
 	$(RUN) benches/mac.sp --dir $(BUILD)/energy/$(CORNER) \
 	    --swap spice/mac_column.sp=$(abspath $(BUILD))/energy/mac_column.sp
 	$(PYTHON) -m mactools.energy_domains report $(BUILD)/energy/$(CORNER)/run.log
 
-wake: setup rtl
+wake: setup rtl $(EXTRACTED)
 	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)
 
 # ------------------------------------------------------------ layout and extraction
@@ -83,11 +85,16 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 doc/mac_array_layout.png: $(LAYOUT) layout/layout_png.py
 	$(KLAYOUT_PYTHON) layout/layout_png.py $(LAYOUT) $@
 
+# The column runs of this file simulate the array as drawn: its schematic
+# carries no wiring, which the column-line balance is set against.
+$(EXTRACTED): $(LAYOUT) spice/mac_array.sp spice/mac_cell.sp signoff/mac_array.toml
+	signoff extract signoff/mac_array.toml mac_array
+	test -s $@
+
 # ngrun includes every block of spice/ that a deck does not, and ngspice keeps
 # the first of two definitions, so the run stops if the schematic array would
 # still come first.
-extract: setup rtl $(LAYOUT)
-	signoff extract signoff/mac_array.toml mac_array
+extract: setup rtl $(EXTRACTED)
 	$(PYTHON) -m mactools.extracted $(EXTRACTED)
 	$(PYTHON) -c "import sys; from mactools import ngrun; \
 	    deck = ngrun.compose('benches/mac.sp', 'tt', swap={'spice/mac_array.sp': '$(EXTRACTED)'}); \

@@ -163,13 +163,15 @@ def main(argv=None):
                         help="include NEW in place of an included file OLD")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="override a .param of the deck")
+    parser.add_argument("--minutes", type=float, default=60,
+                        help="time-out of the ngspice run (default 60)")
     args = parser.parse_args(argv)
     name = Path(args.deck).stem
     rundir = args.dir or ROOT / "build" / "run" / name / args.corner
     swap = dict(item.split("=", 1) for item in args.swap)
     params = dict(item.split("=", 1) for item in args.param)
     found = run(args.deck, args.corner, rundir, args.vdd, args.temp, args.mismatch, args.seed,
-                swap=swap, params=params)
+                swap=swap, params=params, timeout=args.minutes * 60)
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
 

@@ -31,46 +31,56 @@ of the plan with the test that covers each finding is doc/design_review.rst.
 
 ## Results
 
-The table lists the specification's figures as last simulated. All are from
-schematic netlists in ngspice with the kit's models and estimated wire
-loads, with the sequencer co-simulated in Icarus Verilog. None comes from an
-extracted layout and the model does not exist yet. Each open row stands in
+The table lists the specification's figures as last simulated, in ngspice
+with the kit's models and the sequencer co-simulated in Icarus Verilog.
+Figures marked extracted come from the drawn 16 x 4 array (with its
+reference column and balance) as extracted by `signoff extract` and
+simulated in place of the schematic array, with every other block a
+schematic; figures marked schematic come from schematic netlists with
+estimated wire loads. The model does not exist yet. Each open row stands in
 signoff/pending with its reason.
 
 | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|
-| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB, worst over tt, ss_cold, ff_hot, sf, fs | `mac`, sign-off run | met, schematic |
-| worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, sign-off run | met, schematic |
-| energy per result | ≤ 25 pJ | 24.4 pJ | `mac`, tt, sign-off run | met, schematic |
-| memory pattern errors | 0 | 0 at all five corners | `memory` | met, schematic |
+| worst code error, seed-7 vectors | ≤ 1 LSB | CODE_ALL | `mac`, ngrun with the extracted array, each corner | CODE_STATE |
+| worst code error at tt alone | ≤ 1 LSB | CODE_TT | `mac`, tt, ngrun with the extracted array | CODE_TT_STATE |
+| energy per result | ≤ 25 pJ | ENERGY | `mac`, tt, ngrun with the extracted array | open, extracted |
+| memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off run of the array | met, extracted |
 | comparator offset sigma | ≤ 10 mV | 4.51 mV, 30 seeds | `offset`, tt, sign-off run | met, schematic |
 | comparator decision at 5 mV | ≤ 3 ns | 1.30 ns (-40 C), 0.97 ns (85 C) | `decision`, ss_cold, sign-off run | met, schematic |
-| standby current | ≤ 2 uA | 0.71 uA | `standby`, ff_hot, sign-off run | met, schematic |
-| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake`, sign-off run | met, schematic |
+| standby current | ≤ 2 uA | 0.74 uA | `standby`, ff_hot, `signoff sim` | met, extracted |
+| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake`, sign-off run before the array was drawn | met, schematic |
 | model against transistors | ≤ 1 LSB | not built | | open |
 | logic bench, reset test, flow | 0, 0, slack ≥ 0 | not built | | open |
 
-The code error rows are judged on schematic netlists: the array's layout and
-its extracted resimulation are not built yet, and stand in signoff/pending.
-Over the five corners the codes of the eight vectors were 1, 28 or 29, 8,
-8 or 9, 7, 8, 8, 7 or 8 against D = 1, 29, 8, 8, 7, 8, 8, 7; every 1-LSB
-error is on a vector whose sum lies within 0.13 LSB of a threshold
-(S = 3600, 1023 and 884).
+MAC_TEXT
+
+The array measures 52.34 um by 211.18 um (11,053 um²) and each bit-line
+periphery 6.8 um by 10.6 um (72.1 um²), from the drawn layouts
+(doc/array_layout.rst).
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of the project's kind
-(ngspice 45, Icarus Verilog, the SKY130 kit under $PDK_ROOT and the
-`signoff` command are expected on the machine; the Python packages of
-requirements.txt are installed by the Makefile):
+(ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under
+$PDK_ROOT and the `signoff` command are expected on the machine; the Python
+packages of requirements.txt are installed by the Makefile):
 
     make mac      # the column on the seed-7 vectors at tt, codes beside D
     make test     # unit tests, then `signoff run` on every configuration
 
+`make mac`, `make energy` and `make wake` simulate the array as drawn: the
+Makefile draws it with Magic and extracts it with `signoff extract` first,
+because the balance of the column lines is set against the drawn wiring,
+which the schematic array does not carry. Every other block is a schematic.
+
 `make mac VEC=FILE CORNER=ss VDD=1.62 TEMP=-40` runs any vector file (one
 vector a line, 16 inputs then 16 weights, decimal 0 to 15, `#` comments) at
 a process corner, supply and temperature. `make wake SLEEP=10u` runs a frame,
-puts the column to sleep for SLEEP and converts again.
+puts the column to sleep for SLEEP and converts again. `make layout` draws
+the array and the bit-line periphery with Magic under build/layout, and
+`make extract` extracts the array and runs the mac bench at tt on it,
+printing the codes beside D.
 
 ## Sign-off
 
