@@ -426,9 +426,9 @@ The sign-off figures of the drawn blocks are listed below, all from one
 The column's own configuration, signoff/mac_column.toml, gives mac_array its
 layout, so every column-level bench (mac, column, hold, wake, standby,
 memory, peak) simulates the extracted array, and the cell-level benches keep
-the schematic cell. The column bench on the extracted array with 35 copies
-read the figures below (``signoff sim signoff/mac_column.toml column
---samples 0``).
+the schematic cell. The column bench on the extracted array with 29 copies
+read the figures below (``python3 -m mactools.ngrun benches/column.sp
+--corner C --swap`` of the extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -440,19 +440,19 @@ read the figures below (``signoff sim signoff/mac_column.toml column
      - ff_hot
      - Limit
    * - column gain error
-     - +0.14 %
-     - -1.68 %
-     - +1.52 %
+     - -0.45 %
+     - -2.03 %
+     - +0.70 %
      - within 1 %
    * - offset
-     - -0.43 LSB
-     - -0.51 LSB
-     - -0.48 LSB
+     - -0.01 LSB
+     - -0.12 LSB
+     - -0.01 LSB
      - within 0.1 LSB
    * - step difference
-     - 0.12 %
-     - 0.18 %
-     - 0.35 %
+     - 0.04 %
+     - 0.16 %
+     - 0.25 %
      - within 0.6 %
    * - LSB at S = 0
      - 34.2 mV
@@ -460,17 +460,18 @@ read the figures below (``signoff sim signoff/mac_column.toml column
      - 34.9 mV
      -
 
-The share bench (``signoff sim signoff/mac_column.toml share --corner tt``),
-which builds the column line from 16 schematic cells and the balance, reads
-a line gain error of -9.37 % with 35 copies, because its plates carry none
-of the drawn wiring that the count makes up for.
+The share bench (``python3 -m mactools.ngrun benches/share.sp --corner
+tt``), which builds the column line from 16 schematic cells that carry the
+drawn wiring of the top plates and twin nodes and the line's own wiring,
+reads a line gain error of -2.89 % with 29 copies. The count is set on the
+whole column, whose row stage the share bench does not hold.
 
-The mac bench on the extracted array (``make extract``, which runs
-``benches/mac.sp`` at tt with ``build/extracted/mac_array.spice`` in place of
-the schematic array, seed-7 vectors) read a worst code error of 1 LSB and
-26.88 pJ per result against 25 pJ (113.8 pC from vdd and 11.3 pC from vref
-over 8 frames). The codes are listed below beside the ideal code D. Every
-error is one code low, in line with the offset of -0.43 LSB.
+The mac bench on the extracted array (``python3 -m mactools.ngrun
+benches/mac.sp --swap`` of the extracted netlist, seed-7 vectors, the run
+that ``make extract`` makes at tt) read a worst code error of 1 LSB at tt,
+ss_cold, ff_hot and fs, and 27.93 pJ per result at tt against 25 pJ. The
+codes at tt are listed below beside the ideal code D. The one error is the
+zero vector, whose sum lies on the threshold between codes 0 and 1.
 
 .. list-table::
    :header-rows: 1
@@ -489,13 +490,13 @@ error is one code low, in line with the offset of -0.43 LSB.
    * - 1
      - 3600
      - 29
-     - 28
-     - -1
+     - 29
+     - 0
    * - 2
      - 932
      - 8
-     - 7
-     - -1
+     - 8
+     - 0
    * - 3
      - 1023
      - 8
@@ -504,8 +505,8 @@ error is one code low, in line with the offset of -0.43 LSB.
    * - 4
      - 837
      - 7
-     - 6
-     - -1
+     - 7
+     - 0
    * - 5
      - 916
      - 8
@@ -514,8 +515,8 @@ error is one code low, in line with the offset of -0.43 LSB.
    * - 6
      - 918
      - 8
-     - 7
-     - -1
+     - 8
+     - 0
    * - 7
      - 884
      - 7
@@ -525,8 +526,8 @@ error is one code low, in line with the offset of -0.43 LSB.
 12. Open items
 ==============
 
-The energy per result is 26.88 pJ at tt on the extracted array (section 11)
-against 25 pJ. The boosted gate lines carry 88.2, 87.1 and 74.3 fF of
+The energy per result is 27.93 pJ at tt on the extracted array (section 11)
+against 25 pJ. The boosted gate lines carry 88.0, 86.7 and 74.3 fF of
 wiring against a target of 60 fF each. At about 17 fJ per fF of boosted line
 and frame, bringing all three to 60 fF would save about 1.2 pJ, which alone
 would not reach the limit. In one channel the three lines couple 10 to 15 fF
@@ -536,17 +537,12 @@ lines 0.3 um nearer or farther changed a line by under 2 fF. Shorter
 channels need a narrower cell, and the rest of the saving has to come from
 the drivers.
 
-The offset is -0.43 LSB at tt, -0.51 LSB at ss_cold and -0.48 LSB at ff_hot
-(``column``, extracted array) against 0.1 LSB, where the schematic read
-+0.18 LSB at tt. It is the same at both ends of the range, so it is an
-offset and not a gain. C_X and C_Y agree within 0.03 %, and the couplings of
-X and of Y to the gate lines differ by under 0.25 fF. The cause is not
-found.
+The column gain error is -2.03 % at ss_cold against 1 %, and the offset
+-0.12 LSB there against 0.1 LSB; the other corners are within both. The
+gain spreads by 2.7 % from ss_cold to ff_hot, which the balance count,
+set at tt, cannot bring inside a 2 % window.
 
-The column gain error is -1.68 % at ss_cold and +1.52 % at ff_hot against
-1 %. The schematic spreads alike (-2.03 % and +1.27 %), because the row stage
-sets the spread, so the balance count can only centre it at tt.
-
-The share bench reads the column line's gain error as -9.37 % at tt, because
-it builds the line from schematic cells. It will agree with the column bench
-only once it takes the drawn plate's wiring into account.
+The cell's top-plate riser lies 0.35 um from the neighbouring column's bl
+and carries 0.63 fF to it, through which the data being written can move a
+sharing row by a few millivolts (note "Offset of the column on the drawn
+array").

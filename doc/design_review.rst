@@ -291,3 +291,6 @@ Design runs found the cases below, each with a short note in doc/notes.
    * - X and Y were unequal on the first drawn array, and the column lines coupled into Y.
      - Mirrored trunks, stubs in all five columns, vss shields beside X and Y.
      - xy_balance.rst, y_column_coupling.rst
+   * - ``make mac`` on the schematic array read codes one off at midpoints at ss_cold, because the balance is set against drawn wiring.
+     - Make targets simulate the extracted array.
+     - schematic_array_runs.rst
