@@ -1314,6 +1314,14 @@ device in place of every 1.8 V device that sees the full supply. The row
 stands in signoff/pending with its best figure, 1823 devices and a worst
 margin of -0.28 V (peak bench, ff_hot, schematic).
 
+With the drawn array in place of the schematic one (``signoff sim
+signoff/mac_column.toml peak --corner ff_hot``, extracted array), 2243 of
+4082 devices are over their range and the worst margin is -0.33 V: the
+junction of the comparator's input pair at 2.28 V, whose drain node rises
+0.30 V above the supply as the latch regenerates. The boosters' 1.8 V PMOS
+see up to 2.18 V from gate to body. signal_forward_bias_v reads 0.043 V at
+tt and 0.052 V at ff_hot there.
+
 7. Notes
 ========
 

@@ -42,9 +42,9 @@ signoff/pending with its reason.
 
 | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|
-| worst code error, seed-7 vectors | ≤ 1 LSB | CODE_ALL | `mac`, ngrun with the extracted array, each corner | CODE_STATE |
-| worst code error at tt alone | ≤ 1 LSB | CODE_TT | `mac`, tt, ngrun with the extracted array | CODE_TT_STATE |
-| energy per result | ≤ 25 pJ | ENERGY | `mac`, tt, ngrun with the extracted array | open, extracted |
+| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, ngrun with the extracted array, each corner | met, extracted |
+| worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, tt, ngrun with the extracted array | met, extracted |
+| energy per result | ≤ 25 pJ | 27.93 pJ | `mac`, tt, ngrun with the extracted array | open, extracted |
 | memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off run of the array | met, extracted |
 | comparator offset sigma | ≤ 10 mV | 4.51 mV, 30 seeds | `offset`, tt, sign-off run | met, schematic |
 | comparator decision at 5 mV | ≤ 3 ns | 1.30 ns (-40 C), 0.97 ns (85 C) | `decision`, ss_cold, sign-off run | met, schematic |
@@ -53,7 +53,12 @@ signoff/pending with its reason.
 | model against transistors | ≤ 1 LSB | not built | | open |
 | logic bench, reset test, flow | 0, 0, slack ≥ 0 | not built | | open |
 
-MAC_TEXT
+Over the five corners the codes of the eight vectors were 0 or 1, 28 or
+29, 8, 8, 7, 8, 8, 7 or 8 against D = 1, 29, 8, 8, 7, 8, 8, 7. S = 0 lies on
+the threshold between codes 0 and 1, so any negative error reads 0 there;
+the other errors are full scale at ss_cold (28) and S = 884 at ff_hot (8).
+The energy row is open: the drawn boosted gate lines carry about four times
+the wiring that the schematic estimated (doc/column.rst, section 7).
 
 The array measures 52.34 um by 211.18 um (11,053 um²) and each bit-line
 periphery 6.8 um by 10.6 um (72.1 um²), from the drawn layouts
