@@ -49,7 +49,7 @@ signoff/pending with its reason.
 | comparator offset sigma | ≤ 10 mV | 4.51 mV, 30 seeds | `offset`, tt, sign-off run | met, schematic |
 | comparator decision at 5 mV | ≤ 3 ns | 1.30 ns (-40 C), 0.97 ns (85 C) | `decision`, ss_cold, sign-off run | met, schematic |
 | standby current | ≤ 2 uA | 0.74 uA | `standby`, ff_hot, `signoff sim` | met, extracted |
-| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake`, sign-off run before the array was drawn | met, schematic |
+| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners; 0 LSB at ss_cold on the drawn array | `wake`, sign-off run before the array was drawn; `signoff sim`, ss_cold | met, schematic; met, extracted at ss_cold |
 | model against transistors | ≤ 1 LSB | not built | | open |
 | logic bench, reset test, flow | 0, 0, slack ≥ 0 | not built | | open |
 
