@@ -419,9 +419,9 @@ The sign-off figures of the drawn blocks are listed below, all from one
        bit-line periphery
      - 0 at tt, ss_cold, ff_hot, sf and fs
    * - wiring capacitance (mac_array.wiring_fF, bitline.wiring_fF)
-     - 2753 fF and 18 fF
+     - 2736 fF and 18 fF
    * - area (mac_array.area_um2, bitline.area_um2)
-     - 11376 um² and 72.1 um²
+     - 11053 um² and 72.1 um²
 
 The column's own configuration, signoff/mac_column.toml, gives mac_array its
 layout, so every column-level bench (mac, column, hold, wake, standby,
