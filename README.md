@@ -97,11 +97,19 @@ signoff/pending with its reason.
 
 ## Run time
 
-Each deck is one ngspice thread. In the sign-off run of the commit that
-added this section (8 cores, other work beside it), each `mac` corner took
-12 to 13 minutes (8 frames, 1,450 ns), each `wake` corner 8.5 to 9 minutes
-(3 frames around 10 us of sleep at a 2 ns maximum step), `standby` 3
-minutes, `column` and `hold` 3.2 minutes, `memory` 2.8 minutes a corner and
-`row_step` 12 seconds. The whole `signoff run` took 20 minutes of wall time
-for 122 minutes of CPU, and the unit tests 7.5 minutes. `.ci/run` on a clean
-clone with an empty HOME took 1,654 s (27.6 minutes) and ended SIGNOFF OPEN.
+Each deck is one ngspice thread. In the `.ci/run` of the commit that added
+the 29-copy array, on a clean clone with an empty HOME (8 cores, nothing
+else running), the unit tests took 3.9 minutes and the whole `signoff run`
+41 minutes of wall time for 298.8 CPU minutes; CI took 2,724 s (45 minutes)
+and ended SIGNOFF OPEN, with only rows of signoff/pending failing. Of the
+ngspice analysis time, the mac bench took 96 minutes over five corners
+(19 minutes a corner on the extracted array), the column bench 66 minutes
+over five corners and ten mismatch samples (4.4 minutes a run), wake 56
+minutes (11 minutes a corner), the column's memory row 25 minutes, and hold
+and standby about 4 minutes each; the sign-off of the array itself, whose
+memory row runs at five corners too, took 4.5 minutes of wall time.
+
+On a machine with 2 cores that CPU time alone would take about 150 minutes,
+over the 120 minutes that CI is allowed. The extracted array roughly
+doubles the time of every column deck against the schematic, and that is
+not yet brought down.
