@@ -210,6 +210,52 @@ The table lists every finding and where it is covered.
      - Gear integration in every run.
      - note "Comparator decision lost to the step"
 
+A longer row drive, the DRV window opened in cycle 15 of the frame before,
+was reviewed as a fix for the column gain at ss_cold and not taken. The
+review worked the sequencer, the row DAC and the benches through it with an
+Icarus run of the sequencer and copies of the row_step bench (schematic,
+not committed), and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+   * - D1
+     - The window opens only when the current frame is active, so the
+       first frame after reset and after every wake gets no row drive, no
+       grounded-unit clear and no reference-line charge; after 10 us of
+       sleep the wake vector (D = 15) could read at most 9.
+     - critical
+     - DRV would have to start on the next frame's activity, with the wake
+       sequence changed.
+   * - D2
+     - The 15 ns drive leaves the row levels as they are (under 0.3 mV at
+       ss_cold); wider drivers raise the row step by 0.71 to 0.82 % at every
+       corner whatever the drive's length, so the ss_cold gain does not come
+       from an unsettled drive.
+     - major
+     - none in the window; the change was dropped
+   * - D3
+     - The benches take the frame start from the first rise of drv_ph,
+       which would move by a cycle and void every mac and hold run.
+     - major
+     - frame start from another phase, if the window ever moves
+   * - D4
+     - x is stable from cycle 15, the same edge that would open the drive,
+       so it has no set-up margin and each changing group is first driven
+       to its old bit (about 2.2 pJ a result at tt).
+     - minor
+     - x stable from cycle 14, if the window ever moves
+   * - D5
+     - Before sleep the window would pulse into an inactive frame, blocked
+       by isolation.
+     - minor
+     - removed with D1
+
 3. Cases found during design
 ============================
 
