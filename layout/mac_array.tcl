@@ -588,7 +588,7 @@ hm1 $yG [expr {$xG - 0.2}] [expr {4 * $PX + $COL_TOP + 0.6}] 0.115
 vm2 $xG [expr {$MIRROR - $yG}] [expr {$yG + 0.2}] 0.2
 via1 $xG $yG
 port_on g_rst m2 [expr {$xG - 0.2}] [expr {$MIRROR - $yG - 0.2}] [expr {$xG + 0.2}] [expr {$MIRROR - $yG + 0.2}]
-set X_BAL {vss 0.3 vdd 0.7 twin 4.795 line 5.515}
+set X_BAL [list vss 0.3 vdd 0.7 twin 4.795 line $COL_TOP]
 for {set c 0} {$c < 5} {incr c} {
     set x0 [expr {$c * $PX}]
     frame $x0 0 0
