@@ -60,7 +60,12 @@ The ports are listed below in subcircuit order.
 
 The comparator evaluates in the high half of cycles 6 to 10 of a frame and
 is in reset for the rest of the frame. Its inputs must lie between vref and
-0.9 vdd. No device sees more than vdd across any two terminals in that range.
+0.9 vdd, the range over which the figures of section 5 hold. No device sees
+more than vdd across any two terminals in that range. The monotonic
+up-switching SAR raises both inputs, so the later decisions of a frame are
+taken above vref; the highest common mode is the fifth decision on a
+full-scale vector, X at 1.414 V and Y at 1.410 V in the mac bench at tt
+(extracted array, seed-7 vectors), 0.785 vdd.
 The SAR raises a group's bottom plates at the falling clk edge, while the
 comparator resets, and the input capacitance in reset is what the DAC sees.
 
@@ -90,16 +95,18 @@ its own instance so that it mismatches independently.
    * - Xpair_p, Xpair_n
      - nfet_01v8
      - 4 / 0.5
-     - offset sigma 2.8 mV per device; a larger pair costs energy through
-       the channel charge removed in every reset
+     - offset sigma 2.8 mV per device; a larger pair adds input
+       capacitance on X and Y and channel charge removed in every reset
    * - Xtail
      - nfet_01v8
-     - 3 / 0.15
-     - 4 um gains 2 % in speed for 10 % more clock energy
+     - 1 / 0.15
+     - limits the current, so the pair's overdrive stays low when the
+       common mode is high; the decision takes 2.05 ns at ss_cold
    * - Xlatch_np, Xlatch_nn
      - nfet_01v8
-     - 1 / 0.3
-     - long to cut their mismatch, which reaches the input divided by 10
+     - 3 / 0.3
+     - wide, because their mismatch dominates the offset at a high common
+       mode, where the pair integrates for a shorter time
    * - Xlatch_pp, Xlatch_pn
      - pfet_01v8
      - 0.6 / 0.15
@@ -119,12 +126,16 @@ Wire estimates of 0.5 fF to 1 fF are placed on every internal node.
 5. Performance
 ==============
 
-The table below gives the figures of the two benches. The offset bench ramps
+The table below gives the figures of the benches. The offset benches ramp
 inp - inn from -40 mV to +40 mV in 0.5 mV steps, one per 10 ns cycle, with
-500 fF behind 2 kohm on each input. The decision bench releases each input
-on 500 fF from 1 ns before every clock edge to 3 ns after it, takes 5 mV of
-overdrive in both polarities at vref, and clocks the comparator through an
-inverter of 1 um / 2 um. Both load out with 15 fF.
+500 fF behind 2 kohm on each input, about a common mode that the deck sets:
+vref in ``offset`` and 0.785 vdd, the column's highest, in ``offset_top``.
+The decision bench releases each input on 500 fF from 1 ns before every
+clock edge to 3 ns after it, takes 5 mV of overdrive in both polarities at
+vref, and clocks the comparator through an inverter of 1 um / 2 um. All load
+out with 15 fF. Rows marked sign-off come from ``signoff sim``; the others
+from ``python3 -m mactools.ngrun`` on the same decks, whose mismatch seeds
+draw the same values as the sign-off runs'.
 
 .. list-table::
    :header-rows: 1
@@ -135,58 +146,68 @@ inverter of 1 um / 2 um. Both load out with 15 fF.
      - Limit
      - Bench
      - Corner
-   * - offset sigma, 30 seeds (1 to 30)
-     - 4.51 mV
+   * - offset sigma at vref, 30 seeds (1 to 30)
+     - 4.50 mV
      - 10 mV
-     - offset, mismatch
+     - offset, mismatch, sign-off
      - tt
-   * - offset mean, 30 seeds (1 to 30)
-     - 1.22 mV
+   * - offset sigma at 0.785 vdd, 80 seeds (1 to 80)
+     - 5.29 mV
+     - 10 mV
+     - offset_top, mismatch, sign-off
+     - tt
+   * - offset mean, at vref (30 seeds) and at 0.785 vdd (80 seeds)
+     - 1.03 mV, 1.07 mV
      -
-     - offset, mismatch
+     - offset, offset_top, mismatch
+     - tt
+   * - offset sigma, 80 seeds, at 0.5 / 0.7 / 0.785 / 0.8 / 0.85 / 0.9 vdd
+     - 4.23 / 4.68 / 5.29 / 5.55 / 6.05 / 6.61 mV
+     -
+     - offset_top with its centre set, mismatch
      - tt
    * - offset without mismatch
      - 0 mV
      -
-     - offset
+     - offset, sign-off
      - tt, ss_cold, sf, fs
    * - offset without mismatch
      - 0.5 mV
      -
-     - offset
+     - offset, sign-off
      - ff_hot
    * - decision time at 5 mV
-     - 1.30 ns
+     - 2.05 ns
      - 3 ns
-     - decision
+     - decision, sign-off
      - ss_cold, -40 C
    * - decision time at 5 mV
-     - 0.97 ns
+     - 1.50 ns
      - 3 ns
-     - decision
+     - decision, sign-off
      - ss_cold, 85 C
    * - decision time at 5 mV
-     - 0.57 ns
+     - 0.85 ns
      -
      - decision
      - tt
    * - decision time at 5 mV
-     - 0.40 / 0.89 / 1.28 ns
+     - 0.56 / 1.31 / 2.00 ns
      -
      - decision
      - ff_hot / sf / fs
    * - energy per decision from vdd_drv
-     - 149 fJ
+     - 172 fJ
      -
      - decision
      - tt
    * - clock line energy per decision
-     - 47 fJ
+     - 37 fJ
      -
      - decision
      - tt
    * - residue on a floating input after one cycle
-     - 0.3 uV at vref, 0 at 0.9 vdd
+     - 0.4 uV at vref, 0 at 0.9 vdd
      -
      - decision
      - tt
@@ -195,6 +216,12 @@ inverter of 1 um / 2 um. Both load out with 15 fF.
      -
      - decision
      - tt
+
+The offset grows with the common mode because a higher common mode gives
+the pair more overdrive when evaluation starts: its gain over the short
+integration falls, and the latch's mismatch reaches the input less divided.
+The wide latch NMOS and the current-limiting tail keep it within 6.61 mV up
+to 0.9 vdd.
 
 The residue is at most 1 uV at every corner, which is 0.5 aC on 500 fF. The
 bench reads it with 0.1 uV resolution and a tightened reltol. The input
@@ -206,19 +233,21 @@ bench reads 0 mV when the true trip point lies within 0.25 mV of zero.
 
 The energy per decision includes half a rising edge of out, because the bench
 meters one rising and one falling decision. A rising edge of out costs about
-75 fJ and a falling one almost nothing, so a decision costs about 110 fJ plus
+75 fJ and a falling one almost nothing, so a decision costs about 135 fJ plus
 75 fJ for each rising output. A frame of five decisions therefore takes
-0.55 pJ to 0.78 pJ from the comparator's supply. The clock line adds 0.24 pJ
+0.67 pJ to 1.05 pJ from the comparator's supply. The clock line adds 0.19 pJ
 per frame, drawn by the phase driver. It contains the clock pin of the
 comparator (tail gate and five precharge gates), the driver's own drains and
-a wire estimate of 5 fF. The budget of 1 pJ per frame is met by the
-comparator alone, and with the clock line it is met unless out rises three
-times in one frame (1.02 pJ).
+a wire estimate of 5 fF. The plan's estimate of 1 pJ per frame holds for the
+comparator alone unless out rises five times in one frame (1.05 pJ), and
+with the clock line only while out rises at most once (0.94 pJ; 1.01 pJ at
+two rises).
 
 7. Hysteresis
 =============
 
 The set-reset latch still loads the latch outputs a little differently after
 a 0 and after a 1. With the offset bench ramped upward and downward in
-0.1 mV steps the trip points are +0.2 mV and -0.2 mV at tt, +0.4 mV and
--0.5 mV at ff_hot, and within 0.1 mV of zero at ss_cold.
+0.1 mV steps about vref (its body with the ramp reversed for the downward
+run, a deck kept outside the project) the trip points are +0.1 mV and
+-0.2 mV at tt, +0.2 mV and -0.4 mV at ff_hot, and 0 at ss_cold.

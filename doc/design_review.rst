@@ -325,6 +325,9 @@ Design runs found the cases below, each with a short note in doc/notes.
    * - A multiplier on a subcircuit call was ignored.
      - m on each device line of the balance.
      - subcircuit_multiplier.rst
+   * - Offset sigma at the column's highest common mode, 0.785 vdd, read 9.93 mV against 10.
+     - Latch NMOS 3 um wide, tail 1 um: 5.29 mV.
+     - comparator_common_mode.rst
    * - A SAR raise kicked a top plate above vdd.
      - Soft drivers for the 1-, 2- and 4-unit groups.
      - top_plate_kick.rst

@@ -12,13 +12,13 @@
 .subckt comparator inp inn clk out vdd_drv vss
 
 * ------------------------------------------------------------ input pair
-Xtail     tail    clk     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 ; 4 um gains 2 % in speed for 10 % more clock energy
+Xtail     tail    clk     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; limits the current, so the pair's overdrive stays low at a high common mode; 2.07 ns decision at ss_cold
 Xpair_p   drain_p inp     tail    vss     sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16   as=1.16   pd=8.58 ps=8.58 ; offset sigma 2.8 mV per device
 Xpair_n   drain_n inn     tail    vss     sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16   as=1.16   pd=8.58 ps=8.58 ; offset sigma 2.8 mV per device
 
 * ------------------------------------------------------------ cross-coupled latch
-Xlatch_np set_b   reset_b drain_p vss     sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; long, its offset reaches the input divided by 10
-Xlatch_nn reset_b set_b   drain_n vss     sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; long, its offset reaches the input divided by 10
+Xlatch_np set_b   reset_b drain_p vss     sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87   as=0.87   pd=6.58 ps=6.58 ; wide: its mismatch dominates the offset at a high common mode
+Xlatch_nn reset_b set_b   drain_n vss     sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87   as=0.87   pd=6.58 ps=6.58 ; wide: its mismatch dominates the offset at a high common mode
 Xlatch_pp set_b   reset_b vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78 ps=1.78 ; only restores the high side, offset divided by 80
 Xlatch_pn reset_b set_b   vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78 ps=1.78 ; only restores the high side, offset divided by 80
 

@@ -10,6 +10,8 @@ from mactools import ngrun
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET = ROOT / "benches" / "offset.sp"
+OFFSET_TOP = ROOT / "benches" / "offset_top.sp"
+OFFSET_BODY = ROOT / "benches" / "offset.inc"
 DECISION = ROOT / "benches" / "decision.sp"
 
 
@@ -45,9 +47,24 @@ def test_offset_outside_the_ramp_fails(tmp_path, planted):
 
 
 def test_offset_on_missing_node_fails(tmp_path):
-    deck = garbled(tmp_path, OFFSET, "when v(out)=", "when v(out_missing)=")
+    body = garbled(tmp_path, OFFSET_BODY, "when v(out)=", "when v(out_missing)=")
     with pytest.raises(SystemExit):
-        ngrun.run(deck, "tt", tmp_path / "run", params={"cycles": 20})
+        ngrun.run(OFFSET, "tt", tmp_path / "run", params={"cycles": 20},
+                  swap={"benches/offset.inc": str(body)})
+
+
+@pytest.mark.parametrize("deck, share, vdd", [(OFFSET, 0.5, 1.8), (OFFSET_TOP, 0.785, 1.8),
+                                              (OFFSET_TOP, 0.785, 1.62)])
+def test_common_mode_reads_back(tmp_path, deck, share, vdd):
+    found = ngrun.run(deck, "tt", tmp_path, vdd=vdd, params={"cycles": 20})
+    assert found["centre_v"] == pytest.approx(share * vdd, abs=0.005)
+
+
+@pytest.mark.parametrize("planted", [7, -12])
+def test_planted_offset_reads_back_at_the_top(tmp_path, planted):
+    base = ngrun.run(OFFSET_TOP, "tt", tmp_path / "base")
+    found = ngrun.run(OFFSET_TOP, "tt", tmp_path / "planted", params={"vos_test": f"{planted}m"})
+    assert found["offset_mv"] - base["offset_mv"] == pytest.approx(planted, abs=1)
 
 
 # ------------------------------------------------------------ decision bench

@@ -44,10 +44,11 @@ signoff/pending with its reason.
 |---|---|---|---|---|
 | worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, ngrun with the extracted array, each corner | met, extracted |
 | worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, tt, ngrun with the extracted array | met, extracted |
-| energy per result | ≤ 25 pJ | 27.93 pJ | `mac`, tt, ngrun with the extracted array | open, extracted |
+| energy per result | ≤ 25 pJ | 28.00 pJ | `mac`, tt, ngrun with the extracted array | open, extracted |
 | memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off run of the array | met, extracted |
-| comparator offset sigma | ≤ 10 mV | 4.51 mV, 30 seeds | `offset`, tt, sign-off run | met, schematic |
-| comparator decision at 5 mV | ≤ 3 ns | 1.30 ns (-40 C), 0.97 ns (85 C) | `decision`, ss_cold, sign-off run | met, schematic |
+| comparator offset sigma, inputs at vref | ≤ 10 mV | 4.50 mV, 30 seeds | `offset`, tt, `signoff sim` | met, schematic |
+| comparator offset sigma, inputs at 0.785 vdd (the column's highest common mode) | ≤ 10 mV | 5.29 mV, 80 seeds | `offset_top`, tt, `signoff sim` | met, schematic |
+| comparator decision at 5 mV | ≤ 3 ns | 2.05 ns (-40 C), 1.50 ns (85 C) | `decision`, ss_cold, `signoff sim` | met, schematic |
 | standby current | ≤ 2 uA | 0.74 uA | `standby`, ff_hot, `signoff sim` | met, extracted |
 | first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners; 0 LSB at ss_cold on the drawn array | `wake`, sign-off run before the array was drawn; `signoff sim`, ss_cold | met, schematic; met, extracted at ss_cold |
 | model against transistors | ≤ 1 LSB | not built | | open |
@@ -59,6 +60,11 @@ the threshold between codes 0 and 1, so any negative error reads 0 there;
 the other errors are full scale at ss_cold (28) and S = 884 at ff_hot (8).
 The energy row is open: the drawn boosted gate lines carry about four times
 the wiring that the schematic estimated (doc/column.rst, section 7).
+
+The comparator's figures hold for inputs between vref and 0.9 vdd: its
+offset sigma reads 4.23 mV at vref rising to 6.61 mV at 0.9 vdd
+(`offset_top` with its centre moved, ngrun, tt, seeds 1 to 80, schematic),
+and the column's inputs reach at most 0.785 vdd (doc/comparator.rst).
 
 The array measures 52.34 um by 211.18 um (11,053 um²) and each bit-line
 periphery 6.8 um by 10.6 um (72.1 um²), from the drawn layouts
