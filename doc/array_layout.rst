@@ -469,7 +469,8 @@ whole column, whose row stage the share bench does not hold.
 The mac bench on the extracted array (``python3 -m mactools.ngrun
 benches/mac.sp --swap`` of the extracted netlist, seed-7 vectors, the run
 that ``make extract`` makes at tt) read a worst code error of 1 LSB at tt,
-ss_cold, ff_hot and fs, and 27.93 pJ per result at tt against 25 pJ. The
+ss_cold, ff_hot and fs, and 27.93 pJ per result at tt against 25 pJ (28.00 pJ
+since the comparator's latch was widened, column datasheet, section 7). The
 codes at tt are listed below beside the ideal code D. The one error is the
 zero vector, whose sum lies on the threshold between codes 0 and 1.
 
@@ -526,7 +527,7 @@ zero vector, whose sum lies on the threshold between codes 0 and 1.
 12. Open items
 ==============
 
-The energy per result is 27.93 pJ at tt on the extracted array (section 11)
+The energy per result is 28.00 pJ at tt on the extracted array (section 11)
 against 25 pJ. The boosted gate lines carry 88.0, 86.7 and 74.3 fF of
 wiring against a target of 60 fF each. At about 17 fJ per fF of boosted line
 and frame, bringing all three to 60 fF would save about 1.2 pJ, which alone

@@ -159,7 +159,7 @@ The table lists every finding and where it is covered.
      - g_mul is driven from a phase driver, not boosted; gate-line and X, Y
        wiring is taken from the drawn array; energy by domain in the column
        datasheet, section 7.
-     - row ``energy`` on the extracted array; unmet (27.93 pJ at tt) and in
+     - row ``energy`` on the extracted array; unmet (28.00 pJ at tt) and in
        signoff/pending
    * - A5
      - On wake at ss_cold the boot node falls 1.12 V below vdd_drv and
