@@ -103,19 +103,28 @@ signoff/pending with its reason.
 
 ## Run time
 
-Each deck is one ngspice thread. In the `.ci/run` of the commit that added
-the 29-copy array, on a clean clone with an empty HOME (8 cores, nothing
-else running), the unit tests took 3.9 minutes and the whole `signoff run`
-41 minutes of wall time for 298.8 CPU minutes; CI took 2,724 s (45 minutes)
-and ended SIGNOFF OPEN, with only rows of signoff/pending failing. Of the
-ngspice analysis time, the mac bench took 96 minutes over five corners
-(19 minutes a corner on the extracted array), the column bench 66 minutes
-over five corners and ten mismatch samples (4.4 minutes a run), wake 56
-minutes (11 minutes a corner), the column's memory row 25 minutes, and hold
-and standby about 4 minutes each; the sign-off of the array itself, whose
-memory row runs at five corners too, took 4.5 minutes of wall time.
+Each deck is one ngspice thread. In the `.ci/run` of the commit that
+widened the comparator's latch, on a clean clone with an empty HOME (8
+cores, nothing else running), the unit tests took 6.6 minutes and the whole
+`signoff run` 52 minutes of wall time for 383.1 CPU minutes; CI took
+3,532 s (59 minutes) and ended SIGNOFF OPEN, with only rows of
+signoff/pending failing. Of the ngspice analysis time, the mac bench took
+118 minutes over five corners (24 minutes a corner on the extracted array),
+the column bench 73 minutes over five corners and ten mismatch samples
+(4.9 minutes a run), wake 64 minutes (13 minutes a corner), the column's
+memory row 31 minutes, and hold and standby about 4.5 minutes each; the
+sign-off of the array itself, whose memory row runs at five corners too,
+took about 6 minutes of wall time. The same decks had read about a fifth
+less in the CI run before; the cause of that difference was not looked
+into.
 
-On a machine with 2 cores that CPU time alone would take about 150 minutes,
-over the 120 minutes that CI is allowed. The extracted array roughly
-doubles the time of every column deck against the schematic, and that is
-not yet brought down.
+On a machine with 2 cores that CPU time alone would take over 190 minutes,
+over the 120 minutes that CI is allowed, and that is not yet brought down.
+The extracted array roughly doubles the time of every column deck against
+the schematic: each balance copy is drawn, and extracted, as its own nine
+devices, about 1,300 of the netlist's 2,672 transistors. With identical
+parallel devices merged into one of multiplicity m (a netlist made outside
+the project, not yet used by any run of it), the column bench read 4.0
+minutes at tt and 3.8 minutes at ss_cold against 5.6 minutes, with the gain
+within 0.02 % and the offset within 0.01 LSB of the figures above (ngrun,
+extracted array).
