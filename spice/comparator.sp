@@ -12,7 +12,7 @@
 .subckt comparator inp inn clk out vdd_drv vss
 
 * ------------------------------------------------------------ input pair
-Xtail     tail    clk     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; limits the current, so the pair's overdrive stays low at a high common mode; 2.07 ns decision at ss_cold
+Xtail     tail    clk     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; limits the current, so the pair's overdrive stays low at a high common mode; 2.05 ns decision at ss_cold
 Xpair_p   drain_p inp     tail    vss     sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16   as=1.16   pd=8.58 ps=8.58 ; offset sigma 2.8 mV per device
 Xpair_n   drain_n inn     tail    vss     sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16   as=1.16   pd=8.58 ps=8.58 ; offset sigma 2.8 mV per device
 

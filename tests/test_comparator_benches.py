@@ -27,17 +27,25 @@ def garbled(tmp_path, deck, old, new):
 
 @pytest.fixture(scope="module")
 def offset_baseline(tmp_path_factory):
-    return ngrun.run(OFFSET, "tt", tmp_path_factory.mktemp("offset"))
+    """The unplanted run of each offset deck, made once."""
+    found = {}
+
+    def run(deck):
+        if deck not in found:
+            found[deck] = ngrun.run(deck, "tt", tmp_path_factory.mktemp(deck.stem))
+        return found[deck]
+    return run
 
 
 def test_offset_of_matched_pair_is_near_zero(offset_baseline):
-    assert abs(offset_baseline["offset_mv"]) < 0.5
+    assert abs(offset_baseline(OFFSET)["offset_mv"]) < 0.5
 
 
+@pytest.mark.parametrize("deck", [OFFSET, OFFSET_TOP])
 @pytest.mark.parametrize("planted", [7, -12])
-def test_planted_offset_reads_back(tmp_path, offset_baseline, planted):
-    found = ngrun.run(OFFSET, "tt", tmp_path, params={"vos_test": f"{planted}m"})
-    assert found["offset_mv"] - offset_baseline["offset_mv"] == pytest.approx(planted, abs=1)
+def test_planted_offset_reads_back(tmp_path, offset_baseline, deck, planted):
+    found = ngrun.run(deck, "tt", tmp_path, params={"vos_test": f"{planted}m"})
+    assert found["offset_mv"] - offset_baseline(deck)["offset_mv"] == pytest.approx(planted, abs=1)
 
 
 @pytest.mark.parametrize("planted", [60, -60])
@@ -58,13 +66,6 @@ def test_offset_on_missing_node_fails(tmp_path):
 def test_common_mode_reads_back(tmp_path, deck, share, vdd):
     found = ngrun.run(deck, "tt", tmp_path, vdd=vdd, params={"cycles": 20})
     assert found["centre_v"] == pytest.approx(share * vdd, abs=0.005)
-
-
-@pytest.mark.parametrize("planted", [7, -12])
-def test_planted_offset_reads_back_at_the_top(tmp_path, planted):
-    base = ngrun.run(OFFSET_TOP, "tt", tmp_path / "base")
-    found = ngrun.run(OFFSET_TOP, "tt", tmp_path / "planted", params={"vos_test": f"{planted}m"})
-    assert found["offset_mv"] - base["offset_mv"] == pytest.approx(planted, abs=1)
 
 
 # ------------------------------------------------------------ decision bench
