@@ -12,11 +12,12 @@ BUILD   := build
 
 MINUTES ?= 90
 RUN      = $(PYTHON) -m mactools.ngrun --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) \
-           --minutes $(MINUTES) --swap spice/mac_array.sp=$(abspath $(EXTRACTED))
+           --minutes $(MINUTES) --swap spice/mac_array.sp=$(abspath $(MERGED))
 SEQ_VVP  = $(BUILD)/rtl/mac_sequencer.vvp
 LAYOUT   = $(BUILD)/layout/mac_array.gds
 BITLINE  = $(BUILD)/layout/bitline.gds
 EXTRACTED = $(BUILD)/extracted/mac_array.spice
+MERGED   = $(BUILD)/extracted/mac_array_merged.spice
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  = $(wildcard signoff/*.toml)
 LOCKED   = $(filter %.limits.toml,$(CONFIGS))
@@ -51,20 +52,20 @@ generated:
 	$(PYTHON) -m mactools.memory_stimulus --out benches/memory_stimulus.inc
 
 # ------------------------------------------------------------ column runs
-mac: setup rtl $(EXTRACTED)
+mac: setup rtl $(MERGED)
 	mkdir -p $(BUILD)/mac
 	$(PYTHON) -m mactools.stimulus $(VEC) --out $(BUILD)/mac/stimulus.inc
 	$(RUN) benches/mac.sp --dir $(BUILD)/mac/$(CORNER) \
 	    --swap benches/mac_stimulus.inc=$(BUILD)/mac/stimulus.inc
 	$(PYTHON) -m mactools.mac_report $(VEC) --log $(BUILD)/mac/$(CORNER)/run.log --table
 
-energy: setup rtl $(EXTRACTED)
+energy: setup rtl $(MERGED)
 	$(PYTHON) -m mactools.energy_domains split --out $(BUILD)/energy/mac_column.sp
 	$(RUN) benches/mac.sp --dir $(BUILD)/energy/$(CORNER) \
 	    --swap spice/mac_column.sp=$(abspath $(BUILD))/energy/mac_column.sp
 	$(PYTHON) -m mactools.energy_domains report $(BUILD)/energy/$(CORNER)/run.log
 
-wake: setup rtl $(EXTRACTED)
+wake: setup rtl $(MERGED)
 	$(RUN) benches/wake.sp --dir $(BUILD)/wake/$(CORNER) --param sleep_time=$(SLEEP)
 
 # ------------------------------------------------------------ layout and extraction
@@ -91,16 +92,22 @@ $(EXTRACTED): $(LAYOUT) spice/mac_array.sp spice/mac_cell.sp signoff/mac_array.t
 	signoff extract signoff/mac_array.toml mac_array
 	test -s $@
 
+# The same netlist with identical parallel transistors (the balance copies)
+# merged into one device of multiplicity m: the circuit that every column run
+# and the sign-off simulate, at about 70 % of the run time.
+$(MERGED): $(EXTRACTED) mactools/merge_parallel.py
+	$(PYTHON) -m mactools.merge_parallel $(EXTRACTED) --out $@
+
 # ngrun includes every block of spice/ that a deck does not, and ngspice keeps
 # the first of two definitions, so the run stops if the schematic array would
 # still come first.
-extract: setup rtl $(EXTRACTED)
+extract: setup rtl $(MERGED)
 	$(PYTHON) -m mactools.extracted $(EXTRACTED)
 	$(PYTHON) -c "import sys; from mactools import ngrun; \
-	    deck = ngrun.compose('benches/mac.sp', 'tt', swap={'spice/mac_array.sp': '$(EXTRACTED)'}); \
+	    deck = ngrun.compose('benches/mac.sp', 'tt', swap={'spice/mac_array.sp': '$(MERGED)'}); \
 	    sys.exit('ngrun would simulate spice/mac_array.sp, not the extracted array' if 'spice/mac_array.sp' in deck else 0)"
 	$(PYTHON) -m mactools.ngrun benches/mac.sp --corner tt --dir $(BUILD)/extract/mac \
-	    --swap spice/mac_array.sp=$(EXTRACTED)
+	    --swap spice/mac_array.sp=$(MERGED)
 	$(PYTHON) -m mactools.mac_report vectors/seed7.txt --log $(BUILD)/extract/mac/run.log --table
 
 # ------------------------------------------------------------ tests and sign-off
@@ -109,7 +116,7 @@ test: pytest signoff
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl layout
+signoff: setup rtl layout $(MERGED)
 	@test -n "$(filter-out $(LOCKED),$(CONFIGS))" || { echo "no configuration in signoff/"; exit 1; }
 	@start=$$(date +%s); \
 	for config in $(filter-out $(LOCKED),$(CONFIGS)); do \

@@ -83,7 +83,13 @@ packages of requirements.txt are installed by the Makefile):
 `make mac`, `make energy` and `make wake` simulate the array as drawn: the
 Makefile draws it with Magic and extracts it with `signoff extract` first,
 because the balance of the column lines is set against the drawn wiring,
-which the schematic array does not carry. Every other block is a schematic.
+which the schematic array does not carry. `mactools.merge_parallel` then
+merges the extraction's identical parallel transistors, the copies of the
+balance, into devices of multiplicity m
+(build/extracted/mac_array_merged.spice); the sign-off configurations name
+that netlist as the array's extracted one, so every column run, in `make`
+and in sign-off, simulates the same circuit. Every other block is a
+schematic.
 
 `make mac VEC=FILE CORNER=ss VDD=1.62 TEMP=-40` runs any vector file (one
 vector a line, 16 inputs then 16 weights, decimal 0 to 15, `#` comments) at
