@@ -101,9 +101,9 @@ Xb20     fire_20   g20   vdd_20   drv_20   0  booster units=3
 Cline20  g20   0  20f
 
 * ------------------------------------------------------------------ mul line ---
-Xpmul    in_mul  iso_b  g_mul  vdd_mul  drv_mul  0  phase_driver drive=0.5
+Xpmul    in_mul  iso_b  g_mul  vdd_mul  drv_mul  0  phase_driver drive=0.75 up=3
 XMmul    0  g_mul  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 m=64 ; the 64 mul devices of the column
-Cwire_g_mul g_mul  0  75f  ; as in the column
+Cwire_g_mul g_mul  0  189.6f  ; the drawn line (signoff extract, mactools.extracted)
 
 * --------------------------------------------------------- bottom-plate line ---
 Xpbp     in_bp   iso_b  raise     vdd_bp  drv_bp  0  phase_driver drive=0.25

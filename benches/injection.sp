@@ -38,11 +38,11 @@ Vwl wl 0 0
 Vmul_ph mul_drive 0 PWL(0 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0)
 Rmul_ph mul_drive mul_ph 2k
 Viso iso_b 0 {vdd}
-Xph_mul mul_ph iso_b g_mul vdd vdd vss phase_driver drive=0.5
+Xph_mul mul_ph iso_b g_mul vdd vdd vss phase_driver drive=0.75 up=3
 
 * the rest of the line: 58 mul gates and the wire of the column
 XMmul_rest vss g_mul vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.83 l=0.5 ad=0.415 as=0.415 pd=2.66 ps=2.66 m=58 ; the other cells' mul devices, drains held at vss
-Cwire_g_mul g_mul vss 75f ; as in the column, 400 um of met2
+Cwire_g_mul g_mul vss 189.6f ; the drawn line (signoff extract, mactools.extracted: g_mul 189.6 fF)
 
 * ------------------------------------------------------------ cells
 * Row side: row line and 12 row-DAC units, floating. Column side: column

@@ -173,9 +173,9 @@ plate carries the same charge as the reference column. The charge of a
 weight-0 cell is counted on its top plate and mid node together, since both
 share with the column afterwards.
 
-g_mul has no booster. Its phase driver (drive=0.5) swings it to vdd_drv and
-drops it in about 0.2 ns at every corner, while g_row falls from 1.9 vdd in
-about 1 ns. The mul device's channel charge is smaller at a gate drive of vdd,
+g_mul has no booster. Its phase driver (drive=0.75 with its pull-up three
+times wider, up=3) swings it to vdd_drv and drops it in 0.24 to 0.33 ns on
+the drawn line, while g_row falls from 1.9 vdd in about 1 ns. The mul device's channel charge is smaller at a gate drive of vdd,
 but the fast fall leaves a larger share of it on the mid node, and the two
 nearly cancel. The mul device therefore stays 0.83 um wide. The twin device
 XMtw5 copies its drain. A mul device of the row switch's size leaves only
@@ -187,17 +187,19 @@ changed).
 benches/injection.sp drives g_row with a linear fall of 1.25 ns (1 ns from
 10 % to 90 %) from 1.9 vdd through 300 ohm, as the booster gives it. g_mul
 comes from the column's phase driver, fed through 2 kohm with 100 ps edges and
-loaded by the 58 other mul gates and the line's 75 fF of wire. Each cell's
+loaded by the 58 other mul gates and the drawn line's 189.6 fF of wiring. Each cell's
 capacitance is found in place from a 2 fC calibration pulse, and the bench
 measures the unit (cu_ff) and vref (vref_v) itself. mismatch_worst_fc is the
 largest difference over the row levels 0, 5/16, 10/16 and 15/16 vdd and vref.
 One LSB at X is Cu vref and X holds 15 cells, so the bench prints the worst
 difference as mismatch_lsb = 15 mismatch_worst_fc / (Cu vref). The results
-are given below (schematic).
+are given below (ngrun, schematic cells, drawn g_mul load, the column's mul
+driver; the last column is ss, 1.62 V, 85 C, a crossing run outside
+sign-off).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 22 11 11 11 11 11 11 12
 
    * - Figure (injection.sp)
      - tt
@@ -205,34 +207,39 @@ are given below (schematic).
      - ff_hot
      - sf
      - fs
+     - ss 85 C
      - Limit
    * - row_open_mv, row at vref
-     - -29.8
-     - -23.8
-     - -37.1
-     - -26.6
-     - -27.6
+     - -31.2
+     - -24.6
+     - -38.7
+     - -27.9
+     - -28.0
+     - -26.2
      -
    * - mul_open_fc
-     - -0.881
-     - -0.756
-     - -0.987
-     - -0.795
-     - -0.759
+     - -0.870
+     - -0.753
+     - -0.959
+     - -0.781
+     - -0.758
+     - -0.786
      -
    * - mismatch_fc, row at vref
-     - -0.073
      - -0.076
-     - -0.036
-     - -0.043
-     - -0.073
+     - -0.101
+     - -0.051
+     - -0.048
+     - -0.094
+     - -0.133
      -
    * - mismatch_worst_fc
-     - 0.073
-     - 0.102
-     - 0.107
-     - 0.048
-     - 0.097
+     - 0.085
+     - 0.101
+     - 0.110
+     - 0.059
+     - 0.096
+     - 0.136
      -
    * - cu_ff
      - 26.6
@@ -240,23 +247,27 @@ are given below (schematic).
      - 22.5
      - 26.6
      - 26.6
+     - 31.3
      -
    * - mismatch_lsb
-     - 0.046
+     - 0.053
      - 0.060
-     - 0.072
-     - 0.033
+     - 0.074
+     - 0.041
      - 0.067
+     - 0.081
      - 0.1
    * - discharge_mv
      - 0.0001
-     - 0.0095
-     - 0.0019
+     - 0.0007
+     - 0.0022
      - 0.0000
-     - 0.0012
+     - 0.0001
+     - 0.091
      - 0.1
 
-The worst level is vref at tt, 0 V at ff_hot and sf, 5/16 vdd at ss_cold and
+In the runs before the mul driver and the line's drawn load were changed,
+the worst level was vref at tt, 0 V at ff_hot and sf, 5/16 vdd at ss_cold and
 10/16 vdd at fs, because the row switch's own charge changes with the level
 by up to 0.16 fC (ff_hot) while the mul device's does not. The match depends
 on the mul line's fall. An ideal ramp at vdd level in place of the phase
@@ -266,7 +277,9 @@ falls of 0.2 ns to 0.4 ns (row line from 1.85 vdd, 0.83 um mul device).
 
 discharge_mv is the top plate of a weight-0 cell that starts at 15/16 vdd,
 read just before g_mul falls. With its gate at vdd_drv the mul device still
-empties the cell within 0.01 mV in the 5 ns window at ss_cold, sf and fs.
+empties the cell within 0.01 mV in the 5 ns window at ss_cold, sf and fs, and
+within 0.091 mV at ss, 1.62 V, 85 C, where slow, hot devices leave the least
+margin (note "Mul line driven as if it were lighter").
 
 5. Top plate parasitic
 ======================
@@ -363,7 +376,9 @@ operation with a 4 ns word-line pulse. bit_errors counts wrong reads plus
 cells that a read pass flipped, sampled before and after each read pass.
 Write time runs from the word line at vdd/2 to q at vdd/2, and read time
 from the word line at vdd/2 to rdata at vdd/2. Both are resolved to 0.02 ns.
-The results are given below (schematic).
+The results are given below (ngrun, schematic cells, drawn g_mul load, the column's mul
+driver; the last column is ss, 1.62 V, 85 C, a crossing run outside
+sign-off).
 
 .. list-table::
    :header-rows: 1

@@ -732,8 +732,8 @@ bypass opens as soon as raise falls. A minimum NMOS, gated by the pull-up's
 gate, holds the NAND's inner node at vss once raise has fallen (note "Soft
 driver's inner nodes beyond the rails").
 
-The delay is a gate capacitor (nfet_01v8, 0.6 um long, 4.65 um wide at 1 unit
-down to 2.4 um at 4) that a native NMOS (nfet_05v0_nvt, 0.84 um by 4 um, gate
+The delay is a gate capacitor (nfet_01v8, 0.6 um long, 4.19 um wide at 1 unit
+down to 2.16 um at 4) that a native NMOS (nfet_05v0_nvt, 0.84 um by 4 um, gate
 at vdd_drv) discharges from vdd through a 1 um switch, and an inverter whose
 NMOS is the stronger, so it trips near the NMOS threshold. The inverter's PMOS
 is high-Vt, because its gate sits at vdd through sleep (note "Soft driver's
@@ -742,7 +742,9 @@ corners, and the trip point is highest where the devices are slowest, which
 narrows the spread of the bypass time over the corners. It closes 0.93 ns
 after raise at 4 units, 1.23 ns at 2 and 1.37 ns at 1 at tt, 9 % to 14 %
 earlier at ff_hot and 26 % to 30 % later at ss_cold (a one-line bench outside
-the project benches).
+the project benches, with the capacitor 10 % wider than now; those times were
+not measured again after it was narrowed, note "Soft lines late when slow and
+hot").
 
 The resistor carries up to 50 uA at 4 units, 140 uA a um of its width, for
 about 0.2 ns at the start of a raise. That is inside the kit's range for the
@@ -798,6 +800,11 @@ charge comes from vref and is not counted. The vref current is the bank of
 eight drivers, awake and idle after one raise, with the column's 1.8 pF on
 vref (vref_idle.sp).
 
+The figures below are from ngrun runs of those benches with schematic
+blocks, after the soft driver's delay capacitor was narrowed by 10 % (note
+"Soft lines late when slow and hot"); the vref current is from before that
+change.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 12 12 12 12 12 10
@@ -812,37 +819,37 @@ vref (vref_idle.sp).
    * - bp_settle_ns (booster.sp)
      - 1.71
      - 2.38
-     - 1.61
+     - 1.60
      - 2.54
      - 1.69
      - 2.8
    * - soft1_settle_ns (booster.sp)
-     - 1.89
-     - 2.64
-     - 1.69
-     - 2.51
-     - 1.95
+     - 1.79
+     - 2.53
+     - 1.59
+     - 2.43
+     - 1.85
      -
    * - soft2_settle_ns (booster.sp)
-     - 1.98
-     - 2.65
-     - 1.81
+     - 1.90
      - 2.56
-     - 2.02
+     - 1.74
+     - 2.49
+     - 1.94
      -
    * - soft4_settle_ns (booster.sp)
-     - 2.02
-     - 2.61
-     - 1.86
-     - 2.58
-     - 2.05
+     - 1.97
+     - 2.56
+     - 1.82
+     - 2.54
+     - 2.00
      -
    * - soft_settle_ns (booster.sp)
-     - 2.02
-     - 2.65
-     - 1.86
-     - 2.58
-     - 2.05
+     - 1.97
+     - 2.56
+     - 1.82
+     - 2.54
+     - 2.00
      - 2.8
    * - bp_energy_pj, 8 units (booster.sp)
      - 0.35
@@ -854,23 +861,23 @@ vref (vref_idle.sp).
    * - soft1_energy_pj (booster.sp)
      - 0.23
      - 0.17
-     - 0.39
+     - 0.38
      - 0.17
-     - 0.18
+     - 0.17
      -
    * - soft2_energy_pj (booster.sp)
      - 0.29
+     - 0.21
+     - 0.46
+     - 0.21
      - 0.22
-     - 0.47
-     - 0.22
-     - 0.23
      -
    * - soft4_energy_pj (booster.sp)
-     - 0.42
+     - 0.41
      - 0.30
-     - 0.63
+     - 0.62
      - 0.30
-     - 0.33
+     - 0.32
      -
    * - vref_idle_ua (vref_idle.sp)
      -
@@ -962,6 +969,12 @@ setting, so the buffer's input edge never lags its output edge and no drive
 setting draws noticeable crowbar current. Most of a driver's own energy is the
 charge of its NAND and of its output drains, which grows with drive.
 
+A second parameter, ``up``, widens the output PMOS alone (12 um times drive
+times up). The mul line uses it: its rise opens the 5 ns window in which
+weight-0 cells discharge, while its fall, which sets the mul device's
+opening charge, should stay as it was (note "Mul line driven as if it were
+lighter").
+
 The ports are listed below in subcircuit order.
 
 .. list-table::
@@ -980,12 +993,16 @@ The ports are listed below in subcircuit order.
      - always-on supply, gated supply, ground
    * - drive
      - parameter, output strength (default 1)
+   * - up
+     - parameter, pull-up strength over drive (default 1)
 
-The mul line is 64 mul gates (nfet_g5v0d10v5, 0.83 um by 0.5 um) and 75 fF of
-wire, 155 fF in all. The wire is 400 um of met2, the length of a line through
-64 cells on a drawn pitch of about 10 um, at 0.18 fF/um with neighbours on
-both sides. drive=0.5 gives it a fall of about 0.2 ns at every corner, which
-the mul device's opening charge is matched to (doc/cell.rst, section 4).
+The mul line is 64 mul gates (nfet_g5v0d10v5, 0.83 um by 0.5 um) and the
+drawn line's 189.6 fF of wiring (``signoff extract``, ``mactools.extracted``),
+where a 75 fF estimate stood before the array was drawn. drive=0.75 with up=3
+gives it a fall of 0.24 to 0.33 ns (10 % to 90 %) and a rise of 0.13 to 0.20
+ns over the five corners and ss, 1.62 V, 85 C (booster, schematic blocks,
+drawn load), and the mul device's opening charge is matched to that fall
+(MAC cell and bit line, section 4).
 The drive to use for each load is listed below. The energy is per output
 transition, from vdd and vdd_drv together and averaged over a rise and a
 fall, load included, except for the mul line, which is per frame.
@@ -1023,12 +1040,12 @@ fall, load included, except for the mul line, which is per frame.
      - 0.040
      - 0.041
    * - mul line, a frame (energy_mul_pj)
-     - 0.5
-     - 0.58
-     - 0.46
-     - 0.80
-     - 0.47
-     - 0.46
+     - 0.75, up=3
+     - 1.09
+     - 0.86
+     - 1.70
+     - 0.88
+     - 0.86
 
 The edges below are 10 % to 90 %. The delay runs from the input source at
 half swing, 100 ps edges behind 2 kohm, to 90 % (rising) or 10 % (falling) of

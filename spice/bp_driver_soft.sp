@@ -9,7 +9,7 @@
 * its edge is slower and its bypass later.
 .param r_unit  = {30 - 2.5*units}
 .param l_limit = {(1000*r_unit - 690)/929 - 0.25}
-.param w_delay = {5.4 - 0.75*units}
+.param w_delay = {4.86 - 0.675*units}
 .param w_up    = {3.5*units}
 .param w_by    = {7*units}
 .param w_un    = {max(0.42, 0.5*units)}
@@ -35,7 +35,7 @@ XMuq   up_b    raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w={w_uq} l
 XMdp   delay   raise    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge into delay as raise turns it off, recharges it after the keeper is on
 XMds   delay   raise    sink     vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; small, so its channel charge hardly moves delay
 XMdk   sink    vdd_drv  vss      vss      sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4    ad=0.42   as=0.42   pd=2.84 ps=2.84 ; native with its gate at vdd_drv, long, so its drain hardly matters
-XMdc   vss     delay    vss      vss      sky130_fd_pr__nfet_01v8     w={w_delay} l=0.6 ad={0.29*w_delay} as={0.29*w_delay} pd={2*(w_delay+0.29)} ps={2*(w_delay+0.29)} ; gate capacitor, 10 to 25 fF, sets the delay
+XMdc   vss     delay    vss      vss      sky130_fd_pr__nfet_01v8     w={w_delay} l=0.6 ad={0.29*w_delay} as={0.29*w_delay} pd={2*(w_delay+0.29)} ps={2*(w_delay+0.29)} ; gate capacitor, 9 to 22 fF, sets the delay; 10 % below its first width so the soft lines settle at ss, 1.62 V, 85 C
 XMin   delay_b delay    vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; trips near the NMOS threshold
 XMip   delay_b delay    vdd      vdd      sky130_fd_pr__pfet_01v8_hvt w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 ; high Vt, its gate sits at vdd through sleep; weaker than the NMOS, drives the NAND
 

@@ -61,7 +61,7 @@ Xph_clear drv_ph   iso_b clear    vdd vdd_drv vss phase_driver drive=0.5 ; 16 cl
 Xph_row   row_ph   iso_b row_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_drv   drv_ph   iso_b drv      vdd vdd_drv vss phase_driver drive=1 ; 500 fF of row-driver enables
 Xph_short short_ph iso_b short_in vdd vdd_drv vss phase_driver drive=0.25
-Xph_mul   mul_ph   iso_b g_mul    vdd vdd_drv vss phase_driver drive=0.5 ; 64 mul gates and wire, 155 fF, falls in 0.2 ns at every corner
+Xph_mul   mul_ph   iso_b g_mul    vdd vdd_drv vss phase_driver drive=0.75 up=3 ; 64 mul gates and 190 fF of drawn wire; the fall sets the mul opening charge, the rise the 5 ns discharge at ss 85 C
 Xph_col   col_ph   iso_b col_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_grp   grp_ph   iso_b grp_in   vdd vdd_drv vss phase_driver drive=0.25
 Xph_cmp   cmp_clk  iso_b cmp_clk_l vdd vdd_drv vss phase_driver drive=0.25

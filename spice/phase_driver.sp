@@ -2,12 +2,13 @@
 * phase_driver.sp   isolating AND from the sequencer to a driver line
 * ============================================================================
 
-.subckt phase_driver in iso_b out vdd vdd_drv vss drive=1
+.subckt phase_driver in iso_b out vdd vdd_drv vss drive=1 up=1
 
 * ---------------------------------------------------------------- widths ---
 .param w_nand = {max(0.42, 3*drive)}
 .param w_bn   = {max(0.42, 6*drive)}
-.param w_bp   = {max(0.84, 12*drive)}
+* up widens the pull-up alone, for a line whose rise opens a timed window
+.param w_bp   = {max(0.84, 12*drive*up)}
 
 * ------------------------------------------------------- isolation NAND ---
 * The NAND scales with the buffer, a fan-out of about 3, so the buffer input

@@ -34,8 +34,8 @@ XC2b n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; unit
 * ------------------------------------------------------------ bit 2, the row line
 XMi2_p x2_b x2 vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input inverter
 XMi2_n x2_b x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input inverter
-XMd2_p1 p2 x2_b vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/2 of bit 3
-XMd2_p2 row drv_b p2 vdd_drv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; enable
+XMd2_p1 p2 x2_b vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08 ; 7/8 of bit 3: the row line reaches its cells through their row switches, settles at ss 1.62 V 85 C
+XMd2_p2 row drv_b p2 vdd_drv sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08 ; enable
 XMd2_n2 row drv q2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; enable
 XMd2_n1 q2 x2_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; pull-down
 
@@ -78,7 +78,10 @@ XMj2_l n2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XMj8_h n8 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54.6 l=0.5 ad=27.3 as=27.3 pd=110.2 ps=110.2 ; 8 x 6.9 um less the short switch
 XMj8_l n8 vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; 8 qb drains
 XMj0_h n0 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=0.5 ad=3.15 as=3.15 pd=13.6 ps=13.6 ; 1 x 6.9 um less the short switch
-XMj0_p n0 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; a 1-unit driver's drains, which the others have
+XMj0_p n0 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 ; a 1-unit driver's drains, which the others have, and 0.56 um as XMj1_p
+XMj1_p n1 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 ; 0.56 um a unit, the row line's enable drain beyond 1/2 of bit 3, over 4 units
+XMj2_p n2 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; 2 x 0.56 um
+XMj8_p n8 vdd_drv vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 8 x 0.56 um
 * The drawn array gives each cell 4.35 fF of top-plate wiring, 1.1 fF on its
 * twin or mid node and a quarter of a 9.1 fF row line, all of which group 4
 * carries. A unit's wire load of 7.35 fF (2.25 fF of its own wire and 5.1 fF
