@@ -343,3 +343,12 @@ Design runs found the cases below, each with a short note in doc/notes.
    * - ``make mac`` on the schematic array read codes one off at midpoints at ss_cold, because the balance is set against drawn wiring.
      - Make targets simulate the extracted array.
      - schematic_array_runs.rst
+   * - At ss, 1.62 V, 85 C, a crossing outside the locked corners, the mul line rose too slowly on its drawn load to empty a weight-0 plate in its window; the benches still carried the line's wire estimate.
+     - Benches carry the drawn line; its phase driver has a pull-up three times wider (up=3) at drive=0.75.
+     - mul_line_load.rst
+   * - At the same crossing the soft lines settled in 2.83 ns against 2.8.
+     - The soft driver's delay capacitor is 10 % narrower.
+     - soft_line_slow_hot.rst
+   * - At the same crossing the row line's group was still charging when the row drivers let go.
+     - The row line's driver is 7/8 of bit 3's width, with a matching PMOS drain dummy on every other group.
+     - row_drive_slow_hot.rst
