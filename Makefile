@@ -88,8 +88,10 @@ doc/mac_array_layout.png: $(LAYOUT) layout/layout_png.py
 
 # The column runs of this file simulate the array as drawn: its schematic
 # carries no wiring, which the column-line balance is set against.
+# The configuration names the merged netlist below as the array's own; an
+# empty array_netlist makes signoff extract write Magic's netlist first.
 $(EXTRACTED): $(LAYOUT) spice/mac_array.sp spice/mac_cell.sp signoff/mac_array.toml
-	signoff extract signoff/mac_array.toml mac_array
+	signoff extract -D array_netlist= signoff/mac_array.toml mac_array
 	test -s $@
 
 # The same netlist with identical parallel transistors (the balance copies)
