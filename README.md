@@ -42,24 +42,25 @@ signoff/pending with its reason.
 
 | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|
-| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, ngrun with the extracted array, each corner | met, extracted |
-| worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, tt, ngrun with the extracted array | met, extracted |
-| energy per result | ≤ 25 pJ | 28.00 pJ | `mac`, tt, ngrun with the extracted array | open, extracted |
-| memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off run of the array | met, extracted |
-| comparator offset sigma, inputs at vref | ≤ 10 mV | 4.50 mV, 30 seeds | `offset`, tt, `signoff sim` | met, schematic |
-| comparator offset sigma, inputs at 0.785 vdd (the column's highest common mode) | ≤ 10 mV | 5.29 mV, 80 seeds | `offset_top`, tt, `signoff sim` | met, schematic |
-| comparator decision at 5 mV | ≤ 3 ns | 2.05 ns (-40 C), 1.50 ns (85 C) | `decision`, ss_cold, `signoff sim` | met, schematic |
-| standby current | ≤ 2 uA | 0.74 uA | `standby`, ff_hot, `signoff sim` | met, extracted |
-| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners; 0 LSB at ss_cold on the drawn array | `wake`, sign-off run before the array was drawn; `signoff sim`, ss_cold | met, schematic; met, extracted at ss_cold |
+| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, sign-off run (CI of commit bc302ab) | met, extracted |
+| worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, tt, the same run | met, extracted |
+| energy per result | ≤ 25 pJ | 28.32 pJ | `mac`, tt, the same run | open, extracted |
+| memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off runs of both configurations, the same CI | met, extracted |
+| comparator offset sigma, inputs at vref | ≤ 10 mV | 4.50 mV, 30 seeds | `offset`, tt, the same run | met, schematic |
+| comparator offset sigma, inputs at 0.785 vdd (the column's highest common mode) | ≤ 10 mV | 5.29 mV, 80 seeds | `offset_top`, tt, the same run | met, schematic |
+| comparator decision at 5 mV | ≤ 3 ns | 2.05 ns (-40 C), 1.50 ns (85 C) | `decision`, ss_cold, the same run | met, schematic |
+| standby current | ≤ 2 uA | 0.73 uA | `standby`, ff_hot, the same run | met, extracted |
+| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake` with its step guide, ngrun, each corner (the CI run of commit bc302ab, without the guide, voided ff_hot on a logic-shim time reversal) | met, extracted |
 | model against transistors | ≤ 1 LSB | not built | | open |
 | logic bench, reset test, flow | 0, 0, slack ≥ 0 | not built | | open |
 
 Over the five corners the codes of the eight vectors were 0 or 1, 28 or
-29, 8, 8, 7, 8, 8, 7 or 8 against D = 1, 29, 8, 8, 7, 8, 8, 7. S = 0 lies on
-the threshold between codes 0 and 1, so any negative error reads 0 there;
-the other errors are full scale at ss_cold (28) and S = 884 at ff_hot (8).
-The energy row is open: the drawn boosted gate lines carry about four times
-the wiring that the schematic estimated (doc/column.rst, section 7).
+29, 8, 8, 7, 8, 8, 7 or 8 against D = 1, 29, 8, 8, 7, 8, 8, 7 (the same CI
+run). S = 0 lies on the threshold between codes 0 and 1, so any negative
+error reads 0 there; the other errors are full scale at ss_cold (28) and
+S = 884, 0.09 LSB below a threshold, at tt and ff_hot (8). The energy row is
+open: the drawn boosted gate lines carry about four times the wiring that
+the schematic estimated (doc/column.rst, section 7).
 
 The comparator's figures hold for inputs between vref and 0.9 vdd: its
 offset sigma reads 4.23 mV at vref rising to 6.61 mV at 0.9 vdd
@@ -109,28 +110,37 @@ signoff/pending with its reason.
 
 ## Run time
 
-Each deck is one ngspice thread. In the `.ci/run` of the commit that
-widened the comparator's latch, on a clean clone with an empty HOME (8
-cores, nothing else running), the unit tests took 6.6 minutes and the whole
-`signoff run` 52 minutes of wall time for 383.1 CPU minutes; CI took
-3,532 s (59 minutes) and ended SIGNOFF OPEN, with only rows of
-signoff/pending failing. Of the ngspice analysis time, the mac bench took
-118 minutes over five corners (24 minutes a corner on the extracted array),
-the column bench 73 minutes over five corners and ten mismatch samples
-(4.9 minutes a run), wake 64 minutes (13 minutes a corner), the column's
-memory row 31 minutes, and hold and standby about 4.5 minutes each; the
-sign-off of the array itself, whose memory row runs at five corners too,
-took about 6 minutes of wall time. The same decks had read about a fifth
-less in the CI run before; the cause of that difference was not looked
-into.
+Each deck is one ngspice thread. Every column run, in `make` and in
+sign-off, simulates the drawn array from Magic's extraction with its
+identical parallel transistors merged (`mactools.merge_parallel`): the
+balance's copies, about 1,200 of the netlist's 2,672 transistors, become
+devices of multiplicity m, 1,472 transistors in all. On the column bench at
+tt the merged netlist took 338 s of CPU time against 468 s for Magic's
+netlist as it is, with the gain, the offset and the transfer error the same
+within 0.0002 % and 0.0001 LSB (ngrun, extracted array, both runs at once). A
+column run spends about two thirds of its time evaluating devices, a sixth
+factoring the matrix and 48 s reading and expanding the netlist (ngspice's
+rusage, column bench, tt). Two further cuts were tried and not taken:
+grounding the coupling capacitors below 0.05 fF or 0.2 fF saved about 10 %
+but moved the gain error by 0.35 % and 0.71 %, and a 5 ns step cap through
+the wake deck's sleep voided the run with a time reversal in the logic shim.
 
-On a machine with 2 cores that CPU time alone would take over 190 minutes,
-over the 120 minutes that CI is allowed, and that is not yet brought down.
-The extracted array roughly doubles the time of every column deck against
-the schematic: each balance copy is drawn, and extracted, as its own nine
-devices, about 1,300 of the netlist's 2,672 transistors. With identical
-parallel devices merged into one of multiplicity m (a netlist made outside
-the project, not yet used by any run of it), the column bench read 4.0
-minutes at tt and 3.8 minutes at ss_cold against 5.6 minutes, with the gain
-within 0.02 % and the offset within 0.01 LSB of the figures above (ngrun,
-extracted array).
+The last `.ci/run` (commit bc302ab, a clean clone, an empty HOME, 8 cores)
+took 5,137 s of wall time and 498 CPU minutes, user and system, the unit
+tests (10.5 minutes) included. It ended SIGNOFF PASS for the array and
+failed the column's sign-off on one voided run: the wake deck at ff_hot,
+whose figures were right but whose log held a time reversal of the logic
+shim; the step guide of the next commit mends it (note "Wake deck voided by
+a time reversal in the logic shim"), and that commit has had no full CI run.
+Every other row was met or stands in signoff/pending. The machine was short
+of CPU during that run: `top` showed 26 % to 35 % of the CPU stolen by the
+host, and each deck ran about 1.5 times as long as in the CI run before it
+(the column bench 8.5 minutes a run against 4.9, the mac bench 31.2 minutes
+a corner against 24, wake 21.2 against 13), so its times do not measure the
+merge. Summed over its runs, ngspice's time was 156 minutes for the mac
+bench, 128 for the column bench (fifteen runs), 106 for wake, 61 for the two
+memory rows, 9 for hold and 6 for standby.
+
+On a machine with 2 cores CI would take at least half its CPU minutes in
+wall time, well over the 120 minutes that it is allowed; that is not brought
+down yet.
