@@ -67,12 +67,12 @@ def parse_mos(words, number):
     return words[0], words[1:5], words[5], params
 
 
-def merge_key(nets, model, params):
-    """Devices with equal keys are the same device in parallel."""
+def merge_key(scope, nets, model, params):
+    """Devices with equal keys are the same device in parallel, in one subcircuit."""
     drain, gate, source, bulk = (net.lower() for net in nets)
     ends = sorted([(drain, params.get("ad", 0.0), params.get("pd", 0.0)),
                    (source, params.get("as", 0.0), params.get("ps", 0.0))])
-    return (model.lower(), gate, bulk, tuple(ends), params["w"], params["l"],
+    return (scope, model.lower(), gate, bulk, tuple(ends), params["w"], params["l"],
             params.get("sa"), params.get("sb"), params.get("sd"))
 
 
@@ -89,12 +89,14 @@ def merge(text):
     drop = set()
     before = 0
     subckt = ends = False
+    scope = None
     for index, line in enumerate(lines):
         number = index + 1
         stripped = line.strip()
         low = stripped.lower()
         if low.startswith(".subckt"):
             subckt = True
+            scope = low.split()[1] if len(low.split()) > 1 else ""
         if low.startswith(".ends"):
             ends = True
         if not stripped or stripped.startswith("*") or not stripped[0].lower() == "x":
@@ -104,8 +106,8 @@ def merge(text):
         if found is None:
             continue
         before += 1
-        name, nets, model, params = found
-        key = merge_key(nets, model, params)
+        _, nets, model, params = found
+        key = merge_key(scope, nets, model, params)
         if key in groups:
             groups[key][3] += params.get("m", 1.0)
             drop.add(index)
