@@ -352,6 +352,9 @@ Design runs found the cases below, each with a short note in doc/notes.
    * - At the same crossing the row line's group was still charging when the row drivers let go.
      - The row line's driver is 7/8 of bit 3's width, with a matching PMOS drain dummy on every other group.
      - row_drive_slow_hot.rst
+   * - At the same crossing a boosted cell switch read 20.58 kohm at 15/16 vdd against 20.
+     - Not mended: boosters of 20 to 22 units and a wider switch were tried on the bench, and the one that meets the row costs energy while the energy row is open. The row stays open.
+     - switch_ron_slow_hot.rst
    * - The wake deck at ff_hot was voided again by a time reversal in the logic shim, after the mul line's driver changed.
      - A step guide source in the wake deck, on a node of its own, around the first clock edges after the header closes.
      - wake_time_reversal.rst
