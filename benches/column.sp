@@ -17,4 +17,8 @@ Evdd_drv vdd_drv 0 xcolumn.vdd_drv 0 1
 Edrv drv 0 xcolumn.drv 0 1
 .param frame0=171n
 .include $ROOT/benches/column_measure.inc
+
+* The last reading is 89.5 ns into the full-scale frame, so the run stops
+* there and skips the SAR's last two steps.
+.tran 1n 430n
 .end

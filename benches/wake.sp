@@ -75,6 +75,7 @@ Vguide guide 0 PWL(0 0 {sleep_time+540.05n} 0 {sleep_time+540.25n} 1 {sleep_time
 + {sleep_time+575.05n} 1)
 Rguide guide 0 1meg
 
-* 2 ns steps through the sleep, three frames around it
-.tran 2n {sleep_time + 1000n} 0 2n
+* 2 ns steps through the sleep. The first frame after sleep runs from 570 ns
+* to 730 ns after sleep_time, and its code is read when done falls 1 ns later.
+.tran 2n {sleep_time + 760n} 0 2n
 .end

@@ -114,7 +114,6 @@ def deck_lines(vectors, source_name, readout=True):
     lines += source_lines(vectors)
     first, last = frame_start(0), frame_start(len(vectors))
     if not readout:
-        lines += ["", f".tran 1n {last:.2f}n"]
         return lines
     lines.append("")
     lines.append("* readout, one code a frame")
@@ -147,7 +146,7 @@ def main(argv=None):
     parser.add_argument("--hold", action="store_true",
                         help="write the file's only vector once and hold it")
     parser.add_argument("--no-readout", action="store_true",
-                        help="sources and run length only, no code or energy measures")
+                        help="sources only, for a deck that sets its own run length and measures")
     args = parser.parse_args(argv)
     try:
         vectors = vector_file.load(args.vectors)
