@@ -132,18 +132,10 @@ Cwire_unit_twin xunit.twin 0 {twin_wire}
 Ccol_unit col_unit 0 500f
 .ic v(row_unit)={vref} v(xunit.top)={vref} v(col_unit)={vref}
 
+* Steps of at most 50 ps: at 0.5 ns the gain error still moved by 0.14 to
+* 0.25 %, at 50 ps it reads within 0.003 % of a run at reltol 1e-5.
 .options klu
-.tran 1n 60n 0 0.5n
+.tran 1n 60n 0 0.05n
 
-* ------------------------------------------------------------ figures
-.meas tran q_zero integ i(vsense_zero) from=25n to=44n
-.meas tran q_low  integ i(vsense_low)  from=25n to=44n
-.meas tran q_ref  integ i(vsense_ref)  from=25n to=44n
-.meas tran q_full integ i(vsense_full) from=25n to=44n
-.meas tran q_unit integ i(vsense_unit) from=44n to=60n
-.meas tran unit_ff param='q_unit / vref * 1e15'
-.meas tran gain_zero param='(q_zero - q_ref) / 16 / (q_unit * (0 - vref) / vref)'
-.meas tran gain_low  param='(q_low - q_ref) / 16 / (q_unit * (3 * vdd / 16 - vref) / vref)'
-.meas tran gain_full param='(q_full - q_ref) / 16 / (q_unit * (15 * vdd / 16 - vref) / vref)'
-.meas tran gain_error_pct param='((q_full - q_zero) / 16 / (q_unit * 15 * vdd / 16 / vref) - 1) * 100'
+.include $ROOT/benches/share_measure.inc
 .end

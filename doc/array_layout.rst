@@ -463,8 +463,10 @@ read the figures below (``python3 -m mactools.ngrun benches/column.sp
 The share bench (``python3 -m mactools.ngrun benches/share.sp --corner
 tt``), which builds the column line from 16 schematic cells that carry the
 drawn wiring of the top plates and twin nodes and the line's own wiring,
-reads a line gain error of -2.89 % with 29 copies. The count is set on the
-whole column, whose row stage the share bench does not hold.
+reads a line gain error of +0.18 % with 29 copies, from its charge meters
+(note "Column-line gain misread by the share bench"; the bench read -2.89 %
+before it had them). The count is set on the whole column, whose row stage
+the share bench does not hold.
 
 The mac bench on the extracted array (``python3 -m mactools.ngrun
 benches/mac.sp --swap`` of the extracted netlist, seed-7 vectors, the run
