@@ -65,12 +65,13 @@ def domain_of(name):
 # ------------------------------------------------------------------ split ---
 
 def window(stimulus_text):
-    """from= and to= of the mac bench's vdd charge measure, and the frame count."""
-    match = re.search(r"integ i\(Vvdd\) from=(\S+) to=(\S+)", stimulus_text)
+    """Start and end of the mac bench's vdd charge meter reading, and the frame count."""
+    start = re.search(r"vdd_meter_start find v\(meter_vdd\) at=(\S+)", stimulus_text)
+    stop = re.search(r"vdd_meter_end find v\(meter_vdd\) at=(\S+)", stimulus_text)
     frames = re.search(r"/ (\d+) \* 1e12", stimulus_text)
-    if not match or not frames:
+    if not start or not stop or not frames:
         raise EnergyError("the stimulus has no energy measure of the mac bench's form")
-    return match.group(1), match.group(2), int(frames.group(1))
+    return start.group(1), stop.group(1), int(frames.group(1))
 
 
 def split(column_text, start, stop, instance="xcolumn", subckt="mac_column"):
@@ -93,7 +94,11 @@ def split(column_text, start, stop, instance="xcolumn", subckt="mac_column"):
             inside = True
         elif head == ".ends" and inside:
             for (domain, net), source in sorted(sources.items()):
+                meter = f"meter_{domain}_{net}"
                 out.append(f"{source} {net} {net}__{domain} 0")
+                out.append(f"F{meter} 0 {meter} {source} 1")
+                out.append(f"C{meter} {meter} 0 10p")
+                out.append(f"R{meter} {meter} 0 1G")
             inside = False
         elif inside and words and head[0] in "xc" and not head.startswith("*"):
             domain = domain_of(words[0])
@@ -110,10 +115,15 @@ def split(column_text, start, stop, instance="xcolumn", subckt="mac_column"):
         raise EnergyError(f"no subcircuit {subckt} with supply nets in the column text")
 
     out.append("")
-    out.append("* charge of each domain over the mac bench's energy window")
+    out.append("* charge of each domain over the mac bench's energy window, from meters")
+    out.append("* of 10 pF that integrate each domain source's current")
     for (domain, net), source in sorted(sources.items()):
-        out.append(f".meas tran q_{domain}_{net} integ i(v.{instance}.{source.lower()}) "
-                   f"from={start} to={stop}")
+        meter = f"{instance}.meter_{domain}_{net}"
+        out.append(f".ic v({meter})=0")
+        out.append(f".meas tran meter_{domain}_{net}_start find v({meter}) at={start}")
+        out.append(f".meas tran meter_{domain}_{net}_end find v({meter}) at={stop}")
+        out.append(f".meas tran q_{domain}_{net} "
+                   f"param='(meter_{domain}_{net}_end - meter_{domain}_{net}_start) * 10e-12'")
     return "\n".join(out) + "\n", sorted(sources)
 
 

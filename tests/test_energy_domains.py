@@ -31,7 +31,9 @@ def test_each_block_gets_its_domain_net(tmp_path):
     assert "Xbp_x0 vref__bottom_plate_drivers vss load" in text
     assert "Xgate     vdd vdd_drv header" in text
     assert "Vdomain_row_dacs_vdd_drv vdd_drv vdd_drv__row_dacs 0" in text
-    assert ".meas tran q_boosters_vdd integ i(v.xcolumn.vdomain_boosters_vdd) from=0n to=100n" in text
+    assert "Fmeter_boosters_vdd 0 meter_boosters_vdd Vdomain_boosters_vdd 1" in text
+    assert ".meas tran meter_boosters_vdd_start find v(xcolumn.meter_boosters_vdd) at=0n" in text
+    assert ".meas tran meter_boosters_vdd_end find v(xcolumn.meter_boosters_vdd) at=100n" in text
 
 
 def test_mac_bench_window():

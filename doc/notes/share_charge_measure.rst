@@ -54,8 +54,13 @@ balance holds b near a (1 + a) at tt, but b scales with a while a (1 + a)
 does not, so a change of Cu by 15 % leaves about a times that change, some
 0.6 %, as gain error. ff_hot misses the column_line_gain row by 0.18 %.
 
-Every other measure that integrates a current was listed: the mac bench's
-energy and the booster bench's charge per firing. Their charges are a sum of
-many edges rather than a small difference of two large ones; a copy of the
-mac bench with meters on vdd and vref is compared in the column document,
-section 7.
+The mac bench took its energy the same way. On a copy of it over its first
+two frames (170 to 490 ns, tt, extracted array, ngrun), the measure's
+integral read 35.57 pC from vdd and 3.668 pC from vref where a meter read
+36.07 pC and 3.724 pC; with steps of at most 50 ps the two read 36.03 and
+36.04 pC, and 3.726 and 3.724 pC. The energy per result was therefore read
+about 1.3 % low. The mac bench's energy and the domain split of ``make
+energy`` now read meters too (section 7 of the column document). The
+booster and decision benches still integrate currents in measures, for
+figures that no row holds; the standby and vref idle benches integrate
+steady currents over long windows, where the two methods agree.

@@ -44,7 +44,7 @@ signoff/pending with its reason.
 |---|---|---|---|---|
 | worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, sign-off run (CI of commit bc302ab) | met, extracted |
 | worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, tt, the same run | met, extracted |
-| energy per result | ≤ 25 pJ | 28.32 pJ | `mac`, tt, the same run | open, extracted |
+| energy per result | ≤ 25 pJ | 28.68 pJ | `mac` with its charge meters, tt, ngrun (the same CI run, which integrated the supply currents in a measure, read 28.32 pJ, about 1.3 % low) | open, extracted |
 | memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off runs of both configurations, the same CI | met, extracted |
 | comparator offset sigma, inputs at vref | ≤ 10 mV | 4.50 mV, 30 seeds | `offset`, tt, the same run | met, schematic |
 | comparator offset sigma, inputs at 0.785 vdd (the column's highest common mode) | ≤ 10 mV | 5.29 mV, 80 seeds | `offset_top`, tt, the same run | met, schematic |
