@@ -14,6 +14,7 @@ peak bench: terminal voltages of every device in the column, zero then full scal
 * ------------------------------------------------------------ run control
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
+.tran 1n 490n
 
 .control
 set filetype=binary
