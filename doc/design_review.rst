@@ -355,8 +355,8 @@ Design runs found the cases below, each with a short note in doc/notes.
    * - At the same crossing a boosted cell switch read 20.58 kohm at 15/16 vdd against 20.
      - Not mended: boosters of 20 to 22 units and a wider switch were tried on the bench, and the one that meets the row costs energy while the energy row is open. The row stays open.
      - switch_ron_slow_hot.rst
-   * - The share bench read the column-line gain 3 to 5 % low, against the whole column, and followed the boosted level of g_grp.
-     - Charge meters that the simulator integrates, in place of currents integrated in a measure, and 50 ps steps.
+   * - The share bench read the column-line gain 3 to 5 % low, against the whole column, and followed the boosted level of g_grp; the mac bench read its energy 1.3 % low the same way.
+     - Charge meters that the simulator integrates, in place of currents integrated in a measure, in both benches; 50 ps steps in the share bench.
      - share_charge_measure.rst
    * - The wake deck at ff_hot was voided again by a time reversal in the logic shim, after the mul line's driver changed.
      - A step guide source in the wake deck, on a node of its own, around the first clock edges after the header closes.

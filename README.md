@@ -42,15 +42,15 @@ signoff/pending with its reason.
 
 | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|
-| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, sign-off run (CI of commit bc302ab) | met, extracted |
+| worst code error, seed-7 vectors | ≤ 1 LSB | 1 LSB at each of tt, ss_cold, ff_hot, sf and fs | `mac`, sign-off run (CI of commit d3f3374) | met, extracted |
 | worst code error at tt alone | ≤ 1 LSB | 1 LSB | `mac`, tt, the same run | met, extracted |
-| energy per result | ≤ 25 pJ | 28.68 pJ | `mac` with its charge meters, tt, ngrun (the same CI run, which integrated the supply currents in a measure, read 28.32 pJ, about 1.3 % low) | open, extracted |
+| energy per result | ≤ 25 pJ | 28.68 pJ | `mac` with its charge meters, tt, the same run (the CI of commit bc302ab, which integrated the supply currents in a measure, read 28.32 pJ, about 1.3 % low) | open, extracted |
 | memory pattern errors | 0 | 0 at all five corners | `memory`, sign-off runs of both configurations, the same CI | met, extracted |
 | comparator offset sigma, inputs at vref | ≤ 10 mV | 4.50 mV, 30 seeds | `offset`, tt, the same run | met, schematic |
 | comparator offset sigma, inputs at 0.785 vdd (the column's highest common mode) | ≤ 10 mV | 5.29 mV, 80 seeds | `offset_top`, tt, the same run | met, schematic |
 | comparator decision at 5 mV | ≤ 3 ns | 2.05 ns (-40 C), 1.50 ns (85 C) | `decision`, ss_cold, the same run | met, schematic |
 | standby current | ≤ 2 uA | 0.73 uA | `standby`, ff_hot, the same run | met, extracted |
-| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake` with its step guide, ngrun, each corner (the CI run of commit bc302ab, without the guide, voided ff_hot on a logic-shim time reversal) | met, extracted |
+| first result after 10 us of sleep | ≤ 1 LSB | 0 LSB at all five corners | `wake` with its step guide, the same run (the CI run of commit bc302ab, without the guide, voided ff_hot on a logic-shim time reversal) | met, extracted |
 | model against transistors | ≤ 1 LSB | not built | | open |
 | logic bench, reset test, flow | 0, 0, slack ≥ 0 | not built | | open |
 
@@ -120,27 +120,28 @@ netlist as it is, with the gain, the offset and the transfer error the same
 within 0.0002 % and 0.0001 LSB (ngrun, extracted array, both runs at once). A
 column run spends about two thirds of its time evaluating devices, a sixth
 factoring the matrix and 48 s reading and expanding the netlist (ngspice's
-rusage, column bench, tt). Two further cuts were tried and not taken:
+rusage, column bench, tt). Further cuts were tried and not taken:
 grounding the coupling capacitors below 0.05 fF or 0.2 fF saved about 10 %
 but moved the gain error by 0.35 % and 0.71 %, and a 5 ns step cap through
 the wake deck's sleep voided the run with a time reversal in the logic shim.
+Device bypass (``.options bypass=1``) saved 16 % on the column bench at tt
+but moved its gain error by 0.12 %, so it was not taken either.
 
-The last `.ci/run` (commit bc302ab, a clean clone, an empty HOME, 8 cores)
-took 5,137 s of wall time and 498 CPU minutes, user and system, the unit
-tests (10.5 minutes) included. It ended SIGNOFF PASS for the array and
-failed the column's sign-off on one voided run: the wake deck at ff_hot,
-whose figures were right but whose log held a time reversal of the logic
-shim; the step guide of the next commit mends it (note "Wake deck voided by
-a time reversal in the logic shim"), and that commit has had no full CI run.
-Every other row was met or stands in signoff/pending. The machine was short
-of CPU during that run: `top` showed 26 % to 35 % of the CPU stolen by the
-host, and each deck ran about 1.5 times as long as in the CI run before it
-(the column bench 8.5 minutes a run against 4.9, the mac bench 31.2 minutes
-a corner against 24, wake 21.2 against 13), so its times do not measure the
-merge. Summed over its runs, ngspice's time was 156 minutes for the mac
-bench, 128 for the column bench (fifteen runs), 106 for wake, 61 for the two
-memory rows, 9 for hold and 6 for standby.
+The column deck stops 10 ns after its last reading and the wake deck 29 ns
+after the first frame's code is read, which leaves every figure as it was
+(column at tt, wake at tt, ss_cold and ff_hot, ngrun, extracted array).
+
+The last `.ci/run` (commit d3f3374, a clean clone, an empty HOME, 8 cores)
+took 3,581 s of wall time, of which the sign-off runs took 3,128 s and 342.6
+CPU minutes, user and system; the unit tests (221 passed) took 7.3 minutes.
+It ended SIGNOFF PASS for the array and SIGNOFF OPEN for the column, with
+every failing row in signoff/pending. Summed over its runs, the elapsed time
+that ngspice printed was 130 minutes for the mac bench (five corners), 75 for
+the column bench (fifteen runs), 59 for wake, 63 for the two memory rows, 5
+for hold and 5 for standby (the peak and comparator decks print none). With
+eight decks at once each ran slower than alone: the mac bench at tt took 26
+minutes there against 14 with four at once.
 
 On a machine with 2 cores CI would take at least half its CPU minutes in
-wall time, well over the 120 minutes that it is allowed; that is not brought
-down yet.
+wall time, at least 171 minutes, over the 120 minutes that it is allowed; that
+is not brought down yet.
