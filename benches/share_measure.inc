@@ -8,8 +8,8 @@
 * ------------------------------------------------------------ charge meters
 * Each meter integrates its sense source's current on 1 pF (1 V a pC) with
 * the simulator's own integration. Integrating the current in a measure
-* instead (trapezoids over gear steps) read the charges 2 to 7 % apart at
-* the default tolerances (note "Column-line gain misread by the share bench").
+* instead (trapezoids over gear steps) read the charges 4 to 7 % apart at
+* the default tolerances at ss_cold (note "Column-line gain misread by the share bench").
 Fmeter_zero 0 meter_zero Vsense_zero 1
 Cmeter_zero meter_zero 0 1p
 Rmeter_zero meter_zero 0 1G

@@ -15,7 +15,7 @@ length, so the two disagree wherever the steps change under a large current,
 as at the edges of g_grp. The full-scale column read 360.0 fC where the
 simulator's own charge was 387.1 fC (ss_cold), and the error grew with the
 gate swing. Copies of the bench at reltol 1e-5 and 20 ps steps read the same
-charges within 1 % and no longer depended on the level of g_grp.
+charges within 1.5 % and no longer depended on the level of g_grp.
 
 Fix: each sense source drives a charge meter, a current-controlled current
 source into 1 pF, which the simulator integrates with its own method, and
