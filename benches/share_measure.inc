@@ -27,7 +27,6 @@ Cmeter_unit meter_unit 0 1p
 Rmeter_unit meter_unit 0 1G
 .ic v(meter_zero)=0 v(meter_low)=0 v(meter_ref)=0 v(meter_full)=0 v(meter_unit)=0
 
-
 * ------------------------------------------------------------ figures
 .meas tran zero_start find v(meter_zero) at=25n
 .meas tran zero_end   find v(meter_zero) at=44n

@@ -16,6 +16,8 @@ import re
 import sys
 from pathlib import Path
 
+from mactools.stimulus import METER_SCALE, meter_devices
+
 ROOT = Path(__file__).resolve().parent.parent
 COLUMN = ROOT / "spice" / "mac_column.sp"
 STIMULUS = ROOT / "benches" / "mac_stimulus.inc"
@@ -94,11 +96,8 @@ def split(column_text, start, stop, instance="xcolumn", subckt="mac_column"):
             inside = True
         elif head == ".ends" and inside:
             for (domain, net), source in sorted(sources.items()):
-                meter = f"meter_{domain}_{net}"
                 out.append(f"{source} {net} {net}__{domain} 0")
-                out.append(f"F{meter} 0 {meter} {source} 1")
-                out.append(f"C{meter} {meter} 0 10p")
-                out.append(f"R{meter} {meter} 0 1G")
+                out += meter_devices(f"meter_{domain}_{net}", source)
             inside = False
         elif inside and words and head[0] in "xc" and not head.startswith("*"):
             domain = domain_of(words[0])
@@ -123,7 +122,7 @@ def split(column_text, start, stop, instance="xcolumn", subckt="mac_column"):
         out.append(f".meas tran meter_{domain}_{net}_start find v({meter}) at={start}")
         out.append(f".meas tran meter_{domain}_{net}_end find v({meter}) at={stop}")
         out.append(f".meas tran q_{domain}_{net} "
-                   f"param='(meter_{domain}_{net}_end - meter_{domain}_{net}_start) * 10e-12'")
+                   f"param='(meter_{domain}_{net}_end - meter_{domain}_{net}_start) * {METER_SCALE}'")
     return "\n".join(out) + "\n", sorted(sources)
 
 

@@ -108,6 +108,17 @@ def source_lines(vectors):
     return lines
 
 
+# coulombs a volt of every charge meter
+METER_SCALE = "10e-12"
+
+
+def meter_devices(meter, source):
+    """A charge meter: the current of source integrated on 10 pF at node meter."""
+    return [f"F{meter} 0 {meter} {source} 1",
+            f"C{meter} {meter} 0 10p",
+            f"R{meter} {meter} 0 1G"]
+
+
 def energy_meter_lines(first, last):
     """Charge from vdd and vref over the frames, read from charge meters."""
     lines = ["* energy over the frames",
@@ -115,14 +126,12 @@ def energy_meter_lines(first, last):
              "* the simulator's own method; a measure's integral of the current read",
              "* the charge about 1.3 % low."]
     for net in ("vdd", "vref"):
-        lines += [f"Fmeter_{net} 0 meter_{net} V{net} 1",
-                  f"Cmeter_{net} meter_{net} 0 10p",
-                  f"Rmeter_{net} meter_{net} 0 1G"]
+        lines += meter_devices(f"meter_{net}", f"V{net}")
     lines.append(".ic v(meter_vdd)=0 v(meter_vref)=0")
     for net in ("vdd", "vref"):
         lines += [f".meas tran {net}_meter_start find v(meter_{net}) at={first:.2f}n",
                   f".meas tran {net}_meter_end find v(meter_{net}) at={last:.2f}n",
-                  f".meas tran charge_{net} param='({net}_meter_end - {net}_meter_start) * 10e-12'"]
+                  f".meas tran charge_{net} param='({net}_meter_end - {net}_meter_start) * {METER_SCALE}'"]
     return lines
 
 

@@ -14,9 +14,9 @@ UNIT = 26e-15
 LEVELS = {"zero": 0.0, "low": 3 * VDD / 16, "full": 15 * VDD / 16}
 
 
-def deck(tmp_path, gains, unit=UNIT, unit_cell=UNIT, ref_charge=2e-15, late=None, drop=None):
+def deck(tmp_path, gains, unit_cell=UNIT, ref_charge=2e-15, late=None, drop=None):
     """Sense sources that take known charges through capacitors stepped by pwl sources."""
-    charges = {name: ref_charge + 16 * unit * (level - VREF) * gains[name]
+    charges = {name: ref_charge + 16 * UNIT * (level - VREF) * gains[name]
                for name, level in LEVELS.items()}
     charges["ref"] = ref_charge
     lines = ["* share measure check"]
